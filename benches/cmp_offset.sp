@@ -5,7 +5,8 @@ cmp_offset: test comparator offset at each window edge, from the latched outputs
 *   offset_hi_mv = FB at the strobe whose verdict first reads BELOW_HI = 0, minus VWIN_HI
 * Both signed; FB and the window levels are taken at the pins.
 * Two passes in one run (the mismatch sample is kept across alterparam/reset):
-*   coarse: 12 strobes at 2.5 mV from 15 mV below each edge to 15 mV above (finds the edge to 2.5 mV);
+*   coarse: 24 strobes at 2.5 mV from 30 mV below each edge to 30 mV above (finds the edge to 2.5 mV;
+*           a +-15 mV span left 10 of 30 ff_hot mismatch samples without a figure);
 *   fine:   30 strobes at 0.3 mV over a 9 mV span placed from the coarse result (the resolution).
 * The cell's ~22 ns input filters make FB's gates lag the pin by 22 ns x the ramp rate: ~2.8 mV in the
 * coarse pass (the fine span allows for it) and ~0.3 mV in the fine pass (reads as +0.3 mV on both figures).
@@ -21,9 +22,9 @@ rhi  vhi_s vwin_hi 1k
 * (180 ns, 8 tau of the input filter), ramp to fbh1 over n strobes. Strobe k sees fbl0 + (k-1)*step on the
 * LO ramp (k = 1..n) and fbh0 + (k-kh-1)*step on the HI ramp (k = kh+1..kh+n, kh = n + 10; strobe kh
 * reads the settled fbh0 and must say BELOW_HI = 1).
-.param n = 12
-.param fbl0 = 0.510
-.param fbh0 = 0.560
+.param n = 24
+.param fbl0 = 0.495
+.param fbh0 = 0.545
 .param step = 2.5m
 .param fbl1 = {fbl0 + n*step}
 .param fbh1 = {fbh0 + n*step}
@@ -57,7 +58,7 @@ Cw_below_hi below_hi 0 5f   ; ~50 um of M2 to the sequencer's flip-flop
 * Uniform 1 ns grid (the .tran step): index i is t = i ns. Strobe k rises at index 10 + 20k; its verdict
 * is read at index 29 + 20k (1 ns before strobe k+1).
 let pass = 0
-let nst = 12
+let nst = 24
 let good = 1
 while pass lt 2
   if pass eq 1

@@ -3,7 +3,7 @@
 *   ABOVE_LO = 1 when FB > VWIN_LO      BELOW_HI = 1 when FB < VWIN_HI
 * CLK_CMP low = reset: both StrongARM outputs low, the latches hold. CLK_CMP rising = decide.
 * Inputs at 0.55 V common mode with VIN = 1.08..1.32 V: PMOS input pair, bodies tied to the tail node
-* (no body effect, ~60 mV more headroom at ss_cold than with the body at VIN).
+* (no body effect on the pair: more headroom at ss_cold/1.08 V).
 *
 * Offset (Pelgrom). The kit's mismatch library gives, per device, sigma(dVT) = A/sqrt(W*L):
 *   sg13_lv_pmos A = 2.2 mV*um, sg13_lv_nmos A = 3.9 mV*um (sg13g2_moslv_mismatch.lib, delvto_mm);
@@ -15,13 +15,18 @@
 *   at VSG ~0.63 V, gm/ID ~7 (gmid_pmos_tt.csv L=0.50 VSD=0.6 VSG=0.63 -> 6.4 uA/um, gm/ID 7.0). Scratch
 *   runs with mismatch on one group only (8 seeds each, an earlier cut with 4u/0.5u latch NMOS) gave
 *   1.6 mV from the input pairs and 2.6 mV from the latches: an effective gain of only ~1.5 at the NMOS
-*   latch, hence its 8 um2. Full cmp_offset over 30 samples at tt: see the report / datasheet.
+*   latch, hence its 8 um2. cmp_offset, 30 mismatch samples (scratch runs of the bench's deck):
+*   sigma(offset_mv) / sigma(offset_hi_mv) = 2.28 / 1.75 mV at tt, 1.29 / 0.87 mV at ss_cold (the pair in
+*   weak inversion, more gain). OPEN at ff_hot (pair at VSG ~0.77 V, least gain): 5.1 / 4.3 mV over the 25
+*   samples that gave a figure; in 5 the fine pass missed the edge the coarse pass found, i.e. the verdict
+*   there depends on the strobe history by a few mV (suspected: the post-decision kick, unequal on the two
+*   gates, decays only ~60 % in the 22 ns filters between 50 MHz strobes).
 * Matched devices are separate instances, never m=.
 *
 * Ports: VIN VSS FB VWIN_LO VWIN_HI CLK_CMP ABOVE_LO BELOW_HI
 * Inner nodes: ckb (strobe to the tails, high = reset), comparator LO: da1 da2 (input drains), oa1 oa2
 * (outputs, oa1 high = FB above VWIN_LO), qa qab (latch); comparator HI: db1 db2, ob1 ob2 (ob1 high = FB
-* below VWIN_HI), qb qbb.
+* below VWIN_HI), qb qbb (qa = ABOVE_LO, qb = BELOW_HI, held); filtered gates gla gfa gfb ghb.
 
 .subckt cr_tcmp VIN VSS FB VWIN_LO VWIN_HI CLK_CMP ABOVE_LO BELOW_HI
 

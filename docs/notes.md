@@ -35,3 +35,39 @@ signoff/cumreg.toml BENCH --corner C`, or a scratch deck where named).
 10. **Sink phase margin 39.5 deg at 0.25 mA, ss_cold.** Cause: the GN pole is low and the sink loop gain was
    ~2.5x the source's. Fix: INV_P pull-up doubled, R_z widened 0.5 -> 0.9 um, C_c 4 -> 5 pF.
 11. **GP pole at 24 MHz.** Cause: the drain capacitance of the doubled pull-up. Fix: pull-up fingers at L = 1 um.
+
+## Test comparator and decap (cr_tcmp, cr_decap)
+
+12. **Kickback: r7_ok = 0, FB read 30-90 mV off** (blk_tcmp, gates wired straight to the 1 kohm pins).
+   Cause: the tail node's 0.6 V step couples through Cgs onto each pin in proportion to its own impedance,
+   and FB carries two comparators. Fix: each gate behind its own 10 kohm rppd and 2 pF MIM: the kick is
+   common mode (29 mV, the two gates of a pair within 0.03 mV).
+13. **A verdict silently read 0.** Cause: inside `.control`, `let a = x > y` redirects to a file named `y`.
+   Fix: `gt`/`lt`/`eq`.
+14. **800 ns of blk_tcmp took 66 s.** Cause: `.tran 10p` capped the step at 10 ps. Fix: 0.2 ns step, 1 ns
+   ceiling; cmp_offset is a coarse pass (2.5 mV steps over +/-30 mV) then a fine pass (0.3 mV) in one run with
+   `alterparam`/`reset`, which keep the mismatch sample.
+15. **Decision 5.3 ns at ss_cold** (limit 5). Cause: the winning output rose through an input pair at VSG
+   0.5 V. Fix: pair 32u/0.4u, latch PMOS 12u/0.5u, latch NMOS 8u/1u: 4.68 ns.
+16. **Wrong verdicts at ss_cold with the latch PMOS wells on their sources.** Cause not found; the change was
+   reverted (wells at VIN).
+17. **Offset sigma 3.1 mV at tt** (scratch mismatch runs, 30 seeds) with a 4u/0.5u latch NMOS. Runs with
+   mismatch on one device group at a time showed the latch dominating (2.6 mV against 1.6 mV from the
+   pairs). Fix: 8u/1u latch NMOS: 2.28 mV (LO) / 1.75 mV (HI) at tt.
+18. **'Timestep too small' at node VIN** in one mismatch sample (tt, seed 21); a 1 pF MIM on VIN moved it to
+   ss_cold seed 18. Fix: ~1 pF of NMOS gate decoupling on VIN inside the cell.
+19. **Decap channel RC** is not in the kit's quasi-static model: L = 2 um was chosen by a hand estimate (tau
+   ~0.3 ns; ~7 ns at L = 10 um, too slow for the 20 ns charge events). An estimate, not a simulation.
+
+## Top level and benches (cr_top, benches/)
+
+20. **ldo_dc printed an empty figure and took the wrong worst** (first tt run). Cause: each `op` makes a new
+   plot, and a vector made by `let` after the first op is not seen after the second. Fix: the first result is
+   carried in a control variable.
+21. **psrr never printed** (first tt run: "not settled before the tone: 2 us averages differ by 0.611 mV").
+   Cause: with the tone at 4 us the first 2 us average still held the settling from the initial state (a
+   ~1 mV dip and recovery over 0-2.5 us). Fix: the tone starts at 6 us (averages over 2-4 and 4-6 us).
+22. **Transients cost 17-45 s per simulated us** (blk_conv at reltol 1e-4: 43 s/us). Cause: ~200 PSP
+   devices and the switching edges every 10 ns; reltol 1e-4 cost 2.4x for < 0.2 % change in blk_conv's
+   figures. Fix: the default reltol (1e-3) with gear integration; the load bench's plateaus shortened to
+   2.5 us each.
