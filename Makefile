@@ -5,7 +5,7 @@ CORNER ?= tt
 CONFIG := signoff/cumreg.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: help deps tables test main sim signoff ci plots crossings clean
+.PHONY: help deps tables test main sim signoff ci clean
 
 help:
 	@echo "make main            set up, then run the load bench at tt (the main job)"
@@ -14,7 +14,6 @@ help:
 	@echo "make sim B=bench     one bench at one corner (CORNER=tt|ss_cold|ff_hot)"
 	@echo "make BENCH           the same for a named bench: load eff psrr iq ldo_dc loop_src loop_snk startup cmp_offset"
 	@echo "make signoff         signoff run, whole"
-	@echo "make crossings       the block benches at the crossings, outside CI (recorded in docs/runs.md)"
 	@echo "make ci              what CI runs"
 
 # Python packages the project imports (numpy comes with the machine; pytest for the tests)
@@ -43,12 +42,6 @@ $(BENCHES): deps
 
 signoff: deps
 	signoff run $(CONFIG)
-
-crossings: deps
-	bash benches/crossings.sh
-
-plots:
-	$(PYTHON) docs/plots.py
 
 ci:
 	bash .ci/run

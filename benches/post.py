@@ -58,12 +58,20 @@ def load(d):
     i1 = min(range(3), key=lambda k: abs(plats[k][2] - 1e-3))
     rip = M.ripple_pp(t, v, *wins[i1])
     # crossing: the source device's current rising 0.1 mA above its level before the step
+    # (where the converter alone carries 1.5 mA above the dead zone, as at fast corners and high VIN,
+    # the source never conducts: then there is no crossing, and the script says so instead)
     pre = M.average(t, np.abs(w["imp"]), max(t_step - 0.4e-6, plats[0][0]), t_step)
-    t_x = M.first_crossing(t, np.abs(w["imp"]), pre + 0.1e-3, t_step, rising=True)
+    try:
+        t_x = M.first_crossing(t, np.abs(w["imp"]), pre + 0.1e-3, t_step, rising=True)
+    except M.MeasureError:
+        t_x = None
     print(f"vout_err_mv = {err * 1e3:.3f}")
     print(f"undershoot_mv = {under * 1e3:.3f}")
     print(f"ripple_mv = {rip * 1e3:.3f}")
-    print(f"t_cross_ns = {(t_x - t_step) * 1e9:.2f}")
+    if t_x is None:
+        print("t_cross: none, the source device never takes 0.1 mA more after the step (the converter carries it)")
+    else:
+        print(f"t_cross_ns = {(t_x - t_step) * 1e9:.2f}")
     print(f"overlap_ua = {M.overlap(w['imp'], w['imn']) * 1e6:.3f}")
 
 

@@ -43,13 +43,15 @@ xe1  m11  n1   VIN  VIN sg13_lv_pmos w=1u   l=0.6u  ng=1
 xe2  m11  n1   VSS  VSS sg13_lv_nmos w=0.5u l=0.6u  ng=1
 xe3  m12  m11  VIN  VIN sg13_lv_pmos w=2u   l=0.3u  ng=1
 xe4  m12  m11  VSS  VSS sg13_lv_nmos w=1u   l=0.3u  ng=1
-* P1B driver: 0.12 pF, 10-90 % edge ~0.15 ns tt with 3 um NMOS / 6 um PMOS
+* P1B driver: 0.12 pF, 10-90 % edge ~0.15 ns tt with 3 um NMOS / 6 um PMOS (3x the unit inverter into
+*   40 fF: between the 20 and 50 fF rows of inverter_tt.csv, 76-177 ps)
 xe5  P1B  m12  VIN  VIN sg13_lv_pmos w=6u   l=0.13u ng=2
 xe6  P1B  m12  VSS  VSS sg13_lv_nmos w=3u   l=0.13u ng=1
 * P1 pre-driver (taper ~4 to the final stage)
 xe7  m13  m12  VIN  VIN sg13_lv_pmos w=3u   l=0.13u ng=1
 xe8  m13  m12  VSS  VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
-* P1 driver: 0.31 pF; 6 um NMOS / 12 um PMOS keep the edge < 0.5 ns at ss_cold
+* P1 driver: 0.31 pF; 6 um NMOS / 12 um PMOS keep the edge < 0.5 ns at ss_cold: 6x the unit inverter of
+*   inverter_*.csv (1/2 um) into 0.31 pF is the unit into ~52 fF: rise 177 ps tt, 256 ps ss_cold (50 fF rows).
 xe9  P1   m13  VIN  VIN sg13_lv_pmos w=12u  l=0.13u ng=4
 xe10 P1   m13  VSS  VSS sg13_lv_nmos w=6u   l=0.13u ng=2
 

@@ -12,6 +12,9 @@
 * (tt 27 C / ss -20 C): PMOS source at VIN 1.92 / 2.12; NMOS source at VSS 0.70 / 0.70;
 * NMOS of a TG at 0.55 V, bulk VSS 6.58 / 15.1; PMOS of a TG at 0.55 V, well VIN 35.0 / 311.
 * Gate charge (0 -> 1.2 V) is about 1.0 fF/um for the TG devices and 1.3 fF/um for S1/S4.
+* The tt TG and S4 figures are the rows vs = 0.55 and vs = 0.0 of switch_tt.csv. switch_ss_cold.csv is at
+* 1.08 V, where the TG at 0.55 V is near threshold (NMOS 283, TG 118 kohm*um): at the bottom of the input the
+* converter's VIN/2 is below 0.55 V anyway and the source device carries the load.
 
 .subckt cr_sc_cell VIN VSS VOUT P1 P1B P2 P2B
 

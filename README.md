@@ -25,7 +25,33 @@ stand in signoff/pending.
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematic (first transistor cut, no layout), made by `signoff run
+signoff/cumreg.toml` as CI runs it (benches named in signoff/cumreg.toml; corners tt = 1.2 V 27 °C, ss_cold =
+ss 1.08 V −20 °C, ff_hot = ff 1.32 V 85 °C). Mismatch rows ran their samples at tt.
+
+| Row (bench.figure) | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Output error, worst plateau 0.5/1.0/1.5 mA (load.vout_err_mv) | ±25 mV | −1.6 | −2.7 | +3.1 |
+| Regulation point, LDO alone, 20 mismatch samples (ldo_dc.vout_err_mv) | ±25 mV | worst 4.9 | | |
+| Ripple at 1 mA (load.ripple_mv) | ≤ 30 mV | 4.2 | 2.5 | 6.1 |
+| Undershoot, 0.5 → 1.5 mA in 1 ns (load.undershoot_mv) | ≤ 60 mV | 16.6 | 7.0 | 8.6 |
+| — at VIN 1.166 V, 0.5 mA on the sink edge (project row) | ≤ 60 mV | 18.7 | 16.4 | 20.8 |
+| Rejection, 20 mV at 1 MHz, 1 mA (psrr.psrr_db) | ≥ 12 dB | 12.3 | 25.3 | 26.0 |
+| — at VIN 1.21 V, VOUT centred in the dead zone (project row) | ≥ 12 dB | 14.5 | 22.7 | 13.4 |
+| Efficiency at 1 mA, VIN 1.2 V (eff.eff_pct) | ≥ 45 % (stretch 60 % at tt) | 67.8 | 69.2 | 60.7 |
+| Input current, no load, converter stopped (iq.iin_ua) | ≤ 80 µA at tt | 34.5 | | |
+| Test-comparator offset sigma, 30 samples (cmp_offset.offset_mv) | ≤ 6 mV | 2.28 | | |
+| Phase margin, source regulating, 0.5 and 1.5 mA (loop_src.pm_deg) | ≥ 45° | 71.7 | 74.6 | 70.6 |
+| Phase margin, sink regulating, 0.5 and 1.5 mA (loop_snk.pm_deg) | ≥ 45° | 67.8 | 65.4 | 69.1 |
+| Start-up, 1 µs and 50 µs ramps (startup.t_settle_us) | ≤ 20 µs | 0.19 | 0.00 | 0.24 |
+| Model's ripple against the transistors (model.ripple_err_pct) | within 25 % | not built yet | | |
+| Test mode, sequencer, flow | pass, 0 failures, slack ≥ 0 | not built yet | | |
+
+Other figures of the same runs: the dead-zone crossing after the step (load.t_cross_ns) 185 ns at tt and 13 ns at
+ss_cold, where the source already conducts; at ff_hot the converter carries 1.5 mA alone and the source never
+conducts. The largest current both pass devices carry at once (load.overlap_ua): 0.01 µA at tt, 0 at ss_cold,
+0.84 µA at ff_hot. The design review and the run behind each of its findings: docs/review.md. What stays
+open: signoff/pending.
 
 ## Set-up and use
 
