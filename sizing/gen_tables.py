@@ -67,6 +67,15 @@ def run(deck, workdir):
     return res.stdout
 
 
+def write_table(name, note, header, fmt, rows):
+    """One table: the stamp line (with what it holds), the header, then the rows."""
+    with open(os.path.join(OUT, name), "w") as f:
+        f.write(STAMP + "; " + note + "\n")
+        f.write(header + "\n")
+        for r in rows:
+            f.write(fmt % r + "\n")
+
+
 def read_wrdata(path, ncols):
     """wrdata writes (x, y) pairs per vector; return x and the list of y columns."""
     data = np.loadtxt(path)
@@ -103,12 +112,9 @@ def gmid_table(corner, kind, workdir):
                 continue
             rows.append((l, vds, vgs[g], i0[g] * 1e6, gm[g] / i0[g], gds[g] / i0[g],
                          gm[g] / gds[g] if gds[g] > 0 else float("inf")))
-    path = os.path.join(OUT, f"gmid_{kind}_{corner}.csv")
-    with open(path, "w") as f:
-        f.write(STAMP + f"; corner {corner}, W = 1 um, ng = 1\n")
-        f.write("l_um,vds_v,vgs_v,id_ua_per_um,gm_id_per_v,gds_id_per_v,gm_gds\n")
-        for r in rows:
-            f.write("%.2f,%.2f,%.3f,%.6g,%.5g,%.5g,%.5g\n" % r)
+    write_table(f"gmid_{kind}_{corner}.csv", f"corner {corner}, W = 1 um, ng = 1",
+                "l_um,vds_v,vgs_v,id_ua_per_um,gm_id_per_v,gds_id_per_v,gm_gds",
+                "%.2f,%.2f,%.3f,%.6g,%.5g,%.5g,%.5g", rows)
 
 
 def switch_table(corner, workdir):
@@ -177,12 +183,8 @@ def inverter_table(corner, workdir):
             if not all(k in got for k in keys):
                 sys.exit(f"inverter table: a measure failed at {corner}, load {c} fF")
             rows.append((wn, wp, c) + tuple(got[k] * 1e12 for k in keys))
-    path = os.path.join(OUT, f"inverter_{corner}.csv")
-    with open(path, "w") as f:
-        f.write(STAMP + f"; corner {corner}, L = 0.13 um, 50 ps input ramp\n")
-        f.write("wn_um,wp_um,cload_ff,tphl_ps,tplh_ps,tfall_ps,trise_ps\n")
-        for r in rows:
-            f.write("%.2f,%.2f,%g,%.4g,%.4g,%.4g,%.4g\n" % r)
+    write_table(f"inverter_{corner}.csv", f"corner {corner}, L = 0.13 um, 50 ps input ramp",
+                "wn_um,wp_um,cload_ff,tphl_ps,tplh_ps,tfall_ps,trise_ps", "%.2f,%.2f,%g,%.4g,%.4g,%.4g,%.4g", rows)
 
 
 def main():

@@ -53,6 +53,12 @@ conducts. The largest current both pass devices carry at once (load.overlap_ua):
 0.84 µA at ff_hot. The design review and the run behind each of its findings: docs/review.md. What stays
 open: signoff/pending.
 
+![load step at tt](docs/load_tt.png)
+
+The load bench at tt (schematic; `make main`, plotted by `python3 docs/plots.py`): 0.5 → 1.5 → 1.0 mA. At
+0.5 mA the converter's surplus goes to the sink device, at 1.5 mA the source device supplies the deficit, and
+the two never conduct together.
+
 ## Set-up and use
 
 The project needs `signoff`, the project's sign-off tool (installed on the machine; `signoff help`), ngspice
@@ -78,4 +84,4 @@ failed is listed in signoff/pending, which CI prints; it is not a sign-off.
 | sizing/ | gen_tables.py draws the gm/ID, switch and inverter tables (sizing/tables/, generated, committed); tables.py reads them |
 | signoff/ | cumreg.toml (cells, benches, the project's own rows), cumreg.limits.toml (the locked limits), pending |
 | tests/ | pytest; cases/ holds the inputs the project wrote |
-| docs/ | sizing.md (hand calculations), review.md (design review R1–R12 and the second review), notes.md (design failures), runs.md (runs outside CI) |
+| docs/ | sizing.md (hand calculations), review.md (design review R1–R12 and the second review), notes.md (design failures), runs.md (runs outside CI), testmode.md (the test sequence to build), plots.py and load_tt.png |

@@ -17,7 +17,7 @@ Figures are from the schematic (no block is drawn yet). "signoff run" is `signof
 | R8 | A NAND latch loses the verdict on reset | NOR SR latch per comparator. blk_tcmp: hold_ok = 1 at tt, ss_cold and ff_hot (the latched outputs hold through the whole reset phase). testmode pass = 1 waits for the sequencer. | handled in cr_tcmp; testmode open |
 | R9 | Long-L inverters put a pole at crossover | Low-gain stages (a_inv 5.7-8 over 0.25-2 mA); GP pole 31-37 MHz; GN pole 9-20 MHz at 0.25 mA, below the 30 MHz budget, so the sink crossover is kept <= 5.8 MHz (PM >= 52 deg). iq = 34.5 uA at tt (signoff run, row iq <= 80). | handled on the pm and iq rows; GN pole below its budget |
 | R10 | cr_top had no FB port | FB is a port of cr_top and cr_ldo_core; loop_src and loop_snk break the loop between VOUT and FB on cr_top unmodified (benches/loop_src.sp). | handled |
-| R11 | CI time | Clock gated at the counter's input when stopped; transients from .ic; default reltol with gear (2.4x faster than 1e-4, < 0.2 % change on blk_conv). Measured cost (wall time, one thread, while other runs share the machine): see "Cost of each bench" below. The 50 us start-up ramp takes ~10.5 min alone: the clock still toggles the counter's input gate, which sets the time step. | handled; start-up ramp slow |
+| R11 | CI time | Clock gated at the counter's input when stopped; transients from .ic; default reltol with gear (2.4x faster than 1e-4, < 0.2 % change on blk_conv). Measured cost (wall time, one thread, while other runs share the machine): see "Cost of each bench" below. The 50 us start-up ramp takes ~10.5 min alone: the clock still toggles the counter's input gate, which sets the time step. | open: a full transient takes 6-8 min, against 4 min (signoff/pending) |
 | R12 | Efficiency budget left out plate losses | Plate parasitics in cr_sc_cell (3 % BOT, 1 % TOP); corner MIM. signoff run, eff at 1.2 V: 67.8 % (tt), 69.2 % (ss_cold), 60.7 % (ff_hot); stretch 67.8 % at tt (>= 60). | handled |
 
 ## Second review of the plan (three cases)
@@ -45,6 +45,9 @@ one thread each), from the run folders' file times; simulated time and cost per 
 | ldo_dc | 20 samples at tt | two operating points | 5 s mean, 11 s max | |
 | cmp_offset | 30 samples at tt | 2 x 2.66 us | 17 s mean, 20 s max | 3.3 s/us |
 
-The whole run took 24 min of wall time (161 min of CPU). A full-regulator transient alone on an idle machine:
-LOAD_ALONE. The 4-minute target of R11 holds alone but not with eight runs sharing the machine, where memory
-traffic slows each run ~2x.
+The whole run took 24 min of wall time (161 min of CPU). With two runs side by side on an otherwise idle machine
+(`signoff sim signoff/cumreg.toml load --corner tt`, which runs the load bench at 1.2 V and at 1.166 V), each
+load transient took 6.3 min: ~50 s per simulated microsecond. Four copies of 1.5 us of the same deck side by side
+with other options (scratch): gear 63 s, trap 58 s, trtol = 15 59 s, abstol 1e-10 with vntol 1e-5 68 s: no
+option buys more than 10 %. The 4-minute target of R11 is not met: ~330 PSP devices (the four non-overlap
+drivers hold 144) and an edge every 10 ns set the cost. Listed in signoff/pending (transient_cost).
