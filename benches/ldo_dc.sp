@@ -1,6 +1,6 @@
 * ldo_dc: cr_top, converter stopped. Source-only (SNK_EN low) with a 1 mA load, then sink-only
 * (SRC_EN low) with 0.5 mA sourced into VOUT; vout_err_mv = the larger error of the two operating
-* points, signed (the row runs it over mismatch samples).
+* points, signed (benches/post.py ldo_dc; the row runs it over mismatch samples).
 .param conv_en=0 src_en=1 snk_en=0
 .include benches/top_bench.inc
 vsup vin_src 0 {vdd}
@@ -22,11 +22,7 @@ let e_snk = (v(vout) - 0.55) * 1000
 let e_src = $e_src_val
 echo "vout_src_err_mv = $&e_src"
 echo "vout_snk_err_mv = $&e_snk"
-if abs(e_src) gt abs(e_snk)
-  let e = e_src
-else
-  let e = e_snk
-end
-echo "vout_err_mv = $&e"
+* the worst of the two is taken by benches/post.py ldo_dc from this file (one row: source-only, sink-only)
+wrdata ldo_dc.txt e_src e_snk
 .endc
 .end

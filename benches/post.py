@@ -2,7 +2,7 @@
 """Post scripts of cumreg's top-level benches: read the waveforms a deck wrote with `wrdata` in
 $SIGNOFF_DIR (or the folder given with --dir) and print its figures as "name = number".
 
-    python3 benches/post.py load|eff|psrr|iq|loop|startup [--dir DIR]
+    python3 benches/post.py load|ldo_dc|eff|psrr|iq|loop|startup [--dir DIR]
 
 Each figure comes from benches/measure.py; a figure that cannot be measured is not printed, and
 the script exits non-zero with the reason.
@@ -75,6 +75,14 @@ def load(d):
     print(f"overlap_ua = {M.overlap(w['imp'], w['imn']) * 1e6:.3f}")
 
 
+def ldo_dc(d):
+    """The larger regulation error, signed, of the source-only and the sink-only operating points."""
+    w = M.read_wrdata(os.path.join(d, "ldo_dc.txt"), ["src_mv", "snk_mv"])
+    if len(w["t"]) != 1:
+        raise M.MeasureError(f"expected one row of two operating points, found {len(w['t'])} rows")
+    print(f"vout_err_mv = {M.worst_error([w['src_mv'][0], w['snk_mv'][0]], 0.0):.4f}")
+
+
 def eff(d):
     w = M.read_wrdata(os.path.join(d, "eff.txt"), ["vout", "iload", "vin", "iin"])
     t = w["t"]
@@ -135,7 +143,7 @@ def startup(d, vin_ok=1.08, band=0.025):
 
 def main():
     p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    p.add_argument("what", choices=["load", "eff", "psrr", "iq", "loop", "startup"])
+    p.add_argument("what", choices=["load", "ldo_dc", "eff", "psrr", "iq", "loop", "startup"])
     p.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     p.add_argument("--t-on", type=float, default=None, help="psrr: when the tone starts (s)")
     a = p.parse_args()

@@ -8,8 +8,9 @@
 * GCLK edge. When stopped only the input inverter and the latch's transmission gates see CLK.
 * Flip-flops: static transmission-gate master-slave, positive edge, reset to Q = 0 through the NOR gates.
 * Logic devices: NMOS 0.5 um, PMOS 1 um (2 um where two are in series), L = 0.13 um; speed is no issue at
-* 50 MHz (a stage is ~30 ps tt); the outputs are NOR2 gates with 1 um NMOS / 4 um PMOS to drive the
-* phase wire (~60 fF) and one cr_nov input (~3 fF) with edges well under 1 ns.
+* 50 MHz (a stage is ~30 ps tt: inverter_tt.csv, the 1/2 um unit into 5 fF, 29-30 ps; 42 ps at ss_cold);
+* the outputs are NOR2 gates with 1 um NMOS / 4 um PMOS to drive the phase wire (~60 fF) and one cr_nov
+* input (~3 fF) with edges well under 1 ns.
 
 .subckt cr_johnson VIN VSS CLK EN Q0 Q90 Q180 Q270
 

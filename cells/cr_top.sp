@@ -1,5 +1,5 @@
 * cr_top: the regulator (level). The converter and the LDO in parallel on VOUT; the test
-* comparator senses FB; the decap sits under the flying-capacitor array.
+* comparator senses FB; the decap sits under and beside the flying-capacitor array.
 * FB is the Kelvin sense of VOUT at the load: benches tie it there, or break the loop there.
 .subckt cr_top VIN VSS VOUT FB VREF CLK CONV_EN EN0 EN1 EN2 EN3 SRC_EN SNK_EN CLK_CMP VWIN_LO VWIN_HI
 + ABOVE_LO BELOW_HI
@@ -11,7 +11,7 @@ xbias VIN VSS VBP VBZ cr_bias
 xldo VIN VSS VOUT FB VREF VBP VBZ SRC_EN SNK_EN cr_ldo_core
 * production-test window comparators on FB
 xtcmp VIN VSS FB VWIN_LO VWIN_HI CLK_CMP ABOVE_LO BELOW_HI cr_tcmp
-* MOS decap under the MIM array
+* MOS decap (~4.8 nF) under and beside the MIM array
 xdec VOUT VSS cr_decap
 * estimated wire loads of the long top-level nets
 * FB: Kelvin line from the load point to the OTA and both comparators, ~600 um of Metal3 at ~0.08 fF/um

@@ -71,3 +71,24 @@ def test_load_without_source_crossing_still_prints_the_rest(tmp_path):
 def test_load_missing_waveform_fails(tmp_path):
     r = run_post(tmp_path)
     assert r.returncode != 0 and "cannot read" in r.stdout
+
+
+def run_ldo_dc(d):
+    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "post.py"), "ldo_dc", "--dir", str(d)],
+                          capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("src,snk,worst", [(-1.4, 1.2, -1.4), (1.2, -1.4, -1.4), (0.5, 3.0, 3.0), (3.0, 0.5, 3.0)])
+def test_ldo_dc_worst_of_two_in_both_orders(tmp_path, src, snk, worst):
+    (tmp_path / "ldo_dc.txt").write_text(f" 1.2 {src} 1.2 {snk}\n")
+    r = run_ldo_dc(tmp_path)
+    assert r.returncode == 0, r.stdout
+    assert figures(r.stdout)["vout_err_mv"] == pytest.approx(worst)
+
+
+def test_ldo_dc_bad_input_fails(tmp_path):
+    r = run_ldo_dc(tmp_path)
+    assert r.returncode != 0 and "cannot read" in r.stdout
+    (tmp_path / "ldo_dc.txt").write_text(" 1.2 -1.4\n")
+    r = run_ldo_dc(tmp_path)
+    assert r.returncode != 0 and "columns" in r.stdout
