@@ -102,6 +102,9 @@ def psrr(d, t_on, f_tone=1e6, skip=1e-6, window=2e-6, drift=0.5e-3):
     # the tone must start where this script is told: the source is still before t_on, toned after
     if M.ripple_pp(t, w["vsrc"], float(t[0]), t_on) > 1e-4:
         raise M.MeasureError("the supply source moves before t_on: the deck's tone start and --t-on disagree")
+    # ...and it starts at t_on: a sine from rest reaches its 20 mV peak a quarter period later
+    if M.ripple_pp(t, w["vsrc"], t_on, t_on + 0.25 / f_tone) < 0.018:
+        raise M.MeasureError("the supply tone does not start at t_on: the deck's tone start and --t-on disagree")
     a_src = abs(M.fourier(t, w["vsrc"], f_tone, t_on + skip, t_on + skip + window))
     if not 0.018 < a_src < 0.022:
         raise M.MeasureError(f"the supply tone is {a_src * 1e3:.2f} mV, not 20 mV")

@@ -92,3 +92,87 @@ def test_ldo_dc_bad_input_fails(tmp_path):
     (tmp_path / "ldo_dc.txt").write_text(" 1.2 -1.4\n")
     r = run_ldo_dc(tmp_path)
     assert r.returncode != 0 and "columns" in r.stdout
+
+
+def post(what, d, *extra):
+    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "post.py"), what, "--dir", str(d), *extra],
+                          capture_output=True, text=True)
+
+
+def save(path, t, *ys):
+    cols = []
+    for y in ys:
+        cols += [t, y]
+    np.savetxt(path, np.column_stack(cols))
+
+
+def test_startup_settling_from_the_supply_entering_its_range(tmp_path):
+    t = np.arange(0, 20e-6, 1e-9)
+    vin = np.minimum(t / 10e-6, 1.0) * 1.2                      # 1.08 V reached at 9 us
+    vout = np.where(t < 12e-6, 0.40, 0.55)                       # inside the band from 12 us on
+    save(tmp_path / "startup.txt", t, vout, vin)
+    r = post("startup", tmp_path)
+    assert r.returncode == 0, r.stdout
+    assert figures(r.stdout)["t_settle_us"] == pytest.approx(3.0, abs=0.01)
+    # already in the band, and staying, when the supply enters its range: 0, not negative
+    save(tmp_path / "startup.txt", t, np.where(t < 5e-6, 0.40, 0.55), vin)
+    assert figures(post("startup", tmp_path).stdout)["t_settle_us"] == pytest.approx(0.0, abs=1e-6)
+    # leaving the band again later counts: a dip at 15 us moves the answer to after it
+    save(tmp_path / "startup.txt", t, np.where((t < 5e-6) | ((t > 15e-6) & (t < 16e-6)), 0.40, 0.55), vin)
+    assert figures(post("startup", tmp_path).stdout)["t_settle_us"] == pytest.approx(7.0, abs=0.01)
+    # never settled: no figure
+    save(tmp_path / "startup.txt", t, np.full_like(t, 0.50), vin)
+    assert post("startup", tmp_path).returncode != 0
+
+
+def test_eff_known_ratio(tmp_path):
+    t = np.arange(0, 2e-6, 0.5e-9)
+    ripple = 0.001 * np.sin(2 * math.pi * 50e6 * t)
+    vout, iload = 0.55 + ripple, np.full_like(t, 1e-3)
+    vin, iin = np.full_like(t, 1.2), np.full_like(t, 0.55e-3 / 1.2 / 0.6)   # 60 %
+    save(tmp_path / "eff.txt", t, vout, iload, vin, iin)
+    r = post("eff", tmp_path)
+    assert r.returncode == 0, r.stdout
+    assert figures(r.stdout)["eff_pct"] == pytest.approx(60.0, abs=0.05)
+    # a supply current of the wrong sign is not a 'negative efficiency'
+    save(tmp_path / "eff.txt", t, vout, iload, vin, -iin)
+    assert post("eff", tmp_path).returncode != 0
+
+
+def test_psrr_known_rejection_and_tone_checks(tmp_path):
+    t = np.arange(0, 9e-6 + 1e-13, 0.5e-9)
+    on = t >= 6e-6
+    tone = np.where(on, np.sin(2 * math.pi * 1e6 * (t - 6e-6)), 0.0)
+    vsrc = 1.2 + 0.02 * tone
+    vout = 0.55 + 0.005 * tone                                  # a quarter: 12.04 dB
+    save(tmp_path / "psrr.txt", t, vout, vsrc, vsrc)
+    r = post("psrr", tmp_path, "--t-on", "6e-6")
+    assert r.returncode == 0, r.stdout
+    assert figures(r.stdout)["psrr_db"] == pytest.approx(12.04, abs=0.05)
+    # told the wrong tone start: refused
+    assert post("psrr", tmp_path, "--t-on", "5e-6").returncode != 0
+    # drifting before the tone: refused
+    # 3 mV over the 6 us before the tone: the two 2 us averages differ by 1 mV (rule: < 0.5 mV)
+    save(tmp_path / "psrr.txt", t, vout + np.where(t < 6e-6, 3e-3 * t / 6e-6, 3e-3), vsrc, vsrc)
+    r = post("psrr", tmp_path, "--t-on", "6e-6")
+    assert r.returncode != 0 and "not settled" in r.stdout
+
+
+def test_iq_average_of_the_last_window(tmp_path):
+    t = np.arange(0, 2.5e-6, 1e-9)
+    iin = np.where(t < 0.5e-6, 200e-6, 40e-6)                  # start-up transient, then 40 uA
+    save(tmp_path / "iq.txt", t, iin)
+    r = post("iq", tmp_path)
+    assert r.returncode == 0, r.stdout
+    assert figures(r.stdout)["iin_ua"] == pytest.approx(40.0, abs=0.1)
+
+
+def test_loop_margin_from_the_deck_file(tmp_path):
+    f = np.logspace(3, 9, 241)
+    T = (5e6 / (1j * f)) ** 2 * (1 + 1j * f / 1e6)
+    save(tmp_path / "loop.txt", f, T.real, T.imag)
+    r = post("loop", tmp_path)
+    assert r.returncode == 0, r.stdout
+    got = figures(r.stdout)
+    assert got["fc_hz"] == pytest.approx(25.02e6, rel=5e-3)
+    assert got["pm_deg"] == pytest.approx(math.degrees(math.atan(got["fc_hz"] / 1e6)), abs=0.5)
