@@ -1,13 +1,8 @@
-* blk_ldo -- cr_bias + cr_ldo_core, converter absent (as when stopped): DC regulation and loop stability
-*
-* The converter and decap are built elsewhere: a 5.2 nF bench capacitor on VOUT stands in for the bench
-* 200 pF + 4 x 100 pF parked Cfly + ~4.6 nF decap (C_node of the stopped converter).
-* Loop break (R10), the method the loop_src/loop_snk benches copy: VLB, an AC source in series between
-* the VOUT node and the FB pin (0 V DC, so the loop sets its own operating point). FB is a gate (no
-* current), so T = -V(VOUT)/V(FB) exactly.
-* Runs: (1) source-only (SNK_EN low), 1 mA sink load; (2) sink-only (SRC_EN low), 0.5 mA sourced;
-* (3) AC loop gain with both enables high at 0.5 and 1.5 mA sunk (source side) and sourced (sink side);
-* (4) quiescent: no load, both enables high, VOUT held at 0.55 V by VHOLD through 1 ohm.
+*-------------------------------------------------------------------------------
+* blk_ldo.sp    cr_bias and cr_ldo_core alone: regulation, loops, reach
+*-------------------------------------------------------------------------------
+* The 9 nF capacitor stands in for the stopped converter's C_node (bench 200 pF, parked Cfly,
+* decap). vlb breaks the loop between VOUT and FB; FB is a gate, so T = -V(VOUT)/V(FB) exactly.
 
 VIN_S VIN_S 0 {vdd}
 RIN VIN_S VIN 1
@@ -20,11 +15,11 @@ RSNK SNK_S SNK_EN 50
 VREF_S VREF_S 0 0.55
 RREF VREF_S VREF 1k
 
-xbias VIN 0 VBP VBZ cr_bias
-xldo VIN 0 VOUT FB VREF VBP VBZ SRC_EN SNK_EN cr_ldo_core
+xbias VIN 0 VBP cr_bias
+xldo VIN 0 VIN 0 VOUT FB VREF VBP SRC_EN SNK_EN cr_ldo_core
 
 * Bench capacitor standing in for the converter's parked Cfly, the decap and the bench 200 pF.
-CNODE VOUT 0 5.2n
+CNODE VOUT 0 9.0n
 * Loop break: FB = VOUT + VLB.
 VLB FB VOUT dc 0 ac 1
 * Load: positive sinks from VOUT, negative sources into it.
@@ -192,6 +187,33 @@ if $?pm_snk_05ma & $?pm_snk_15ma
   echo "pm_snk_deg = $&m_pm"
   echo "fc_snk_hz = $&m_fc"
 end
+* ---- reach: largest current each device carries within 10 mV, the other disabled
+* A reach beyond the 8 mA sweep is printed as the bound, flagged by reach_beyond_8ma.
+alter RHOLD 1e12
+alter VSRC dc=0
+dc ILOAD 0 -8m -0.05m
+let e = 1000*(v(VOUT) - 0.55)
+let m_isnk = 1
+meas dc m_isnk when e=10 cross=1
+if m_isnk lt 0
+  let m_isnk_ma = -1000*m_isnk
+  echo "isnk_max_ma = $&m_isnk_ma"
+else
+  echo "isnk_beyond_8ma = 1"
+end
+alter VSRC dc=$vddv
+alter VSNK dc=0
+dc ILOAD 0 8m 0.05m
+let e = 1000*(v(VOUT) - 0.55)
+let m_isrc = -1
+meas dc m_isrc when e=-10 cross=1
+if m_isrc gt 0
+  let m_isrc_ma = 1000*m_isrc
+  echo "isrc_max_ma = $&m_isrc_ma"
+else
+  echo "isrc_beyond_8ma = 1"
+end
+alter VSNK dc=$vddv
 * ---- (4) quiescent: no load, both enables high, VOUT held at 0.55 V
 alter ILOAD dc=0
 alter RHOLD 1

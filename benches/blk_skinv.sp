@@ -29,11 +29,11 @@ RSNK VEN_S SNK_EN 50
 VEA_S VEA_S 0 0.5
 REA VEA_S EA 1k
 
-xbias VINB 0 VBP VBZ cr_bias
+xbias VINB 0 VBP cr_bias
 xinv VIN 0 EA VBP SRC_EN SNK_EN GP GN cr_skinv
 * Output held at 0.55 V: I(VO) = I_MP - I_MN.
 VO VOUT 0 0.55
-xpass VINP 0 VOUT GP GN cr_pass
+xpass VINP 0 VINP 0 VOUT GP GN cr_pass
 
 .save v(EA) v(GP) v(GN) v(VIN_S) i(VIN_S) i(VINP_S) i(VO)
 

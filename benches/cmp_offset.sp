@@ -1,141 +1,188 @@
-cmp_offset: test comparator offset at each window edge, from the latched outputs
-* FB ramps up across VWIN_LO, steps and settles, then ramps up across VWIN_HI, strobed at 50 MHz. Each
-* verdict is read 1 ns before the next strobe, as the sequencer reads it.
-*   offset_mv    = FB at the strobe whose verdict first reads ABOVE_LO = 1, minus VWIN_LO
-*   offset_hi_mv = FB at the strobe whose verdict first reads BELOW_HI = 0, minus VWIN_HI
-* Both signed; FB and the window levels are taken at the pins.
-* Two passes in one run (the mismatch sample is kept across alterparam/reset):
-*   coarse: 24 strobes at 2.5 mV from 30 mV below each edge to 30 mV above (finds the edge to 2.5 mV;
-*           a +-15 mV span left 10 of 30 ff_hot mismatch samples without a figure);
-*   fine:   30 strobes at 0.3 mV over a 9 mV span placed from the coarse result (the resolution).
-* The cell's ~22 ns input filters make FB's gates lag the pin by 22 ns x the ramp rate: ~2.8 mV in the
-* coarse pass (the fine span allows for it) and ~0.3 mV in the fine pass (reads as +0.3 mV on both figures).
+*-------------------------------------------------------------------------------
+* cmp_offset.sp    Test comparator offset at both window edges
+*-------------------------------------------------------------------------------
 
-* Supply and levels: VIN through 1 ohm, window levels and FB through 1 kohm, strobe through 50 ohm.
-vsup vsup 0 {vdd}
-rsup vsup vin 1
-vlo  vlo_s 0 0.525
-rlo  vlo_s vwin_lo 1k
-vhi  vhi_s 0 0.575
-rhi  vhi_s vwin_hi 1k
-* FB: hold fbl0 to strobe 1 (30 ns), ramp to fbl1 over n strobes, step to fbh0 and settle 9 strobes
-* (180 ns, 8 tau of the input filter), ramp to fbh1 over n strobes. Strobe k sees fbl0 + (k-1)*step on the
-* LO ramp (k = 1..n) and fbh0 + (k-kh-1)*step on the HI ramp (k = kh+1..kh+n, kh = n + 10; strobe kh
-* reads the settled fbh0 and must say BELOW_HI = 1).
-.param n = 24
-.param fbl0 = 0.495
-.param fbh0 = 0.545
-.param step = 2.5m
-.param fbl1 = {fbl0 + n*step}
-.param fbh1 = {fbh0 + n*step}
-.param ta = 30n
-.param tb = {30n + n*20n}
-.param tc = {40n + n*20n}
-.param td = {30n + (n + 10)*20n}
-.param te = {30n + (2*n + 10)*20n}
-.param tstop = {te + 20n}
-vfb  fb_s 0 pwl(0 {fbl0} {ta} {fbl0} {tb} {fbl1} {tc} {fbh0} {td} {fbh0} {te} {fbh1})
-rfb  fb_s fb 1k
-* CLK_CMP: 50 MHz, 100 ps edges, rising (mid-edge) at 10 ns + k*20 ns. Low = reset.
-vck  ck_s 0 pulse(0 {vdd} 9.95n 100p 100p 9.9n 20n)
-rck  ck_s clk_cmp 50
+*---- Search -------------------------------------------------------------------
+* FB stays at vcm while both window levels are bisected, each about its own trip
+* point. Each run strobes twice: at the step before, so the latch holds that
+* verdict and the cell carries its kick, then at the new level. approach = -1 or
+* +1 puts every first strobe at the bottom or top of the span instead.
+.param vcm      = 0.55                  ; FB, the window's centre
+.param span     = 40m                   ; +/- about the centre
+.param nstep    = 11                    ; 80 mV / 2^11 = 0.04 mV
+.param half     = {pow(2, nstep - 1)}
+.param q        = {span / half}         ; level step
+.param approach = 0
 
-xdut vin 0 fb vwin_lo vwin_hi clk_cmp above_lo below_hi cr_tcmp
+*---- Timing -------------------------------------------------------------------
+.param tstrobe1 = 10n                   ; rising edges
+.param tgap     = 320n                  ; 11 input-filter tau at ss_cold
+.param tstrobe2 = {tstrobe1 + tgap}
+.param tmove    = {tstrobe1 + 15n}      ; window levels move, 1 ns edge
+.param tread1   = {tstrobe1 + 14n}      ; latched, strobe low
+.param tread2   = {tstrobe2 + 14n}
+.param tstop    = {tstrobe2 + 15n}
+.csparam vdd      = {vdd}
+.csparam nstep    = {nstep}
+.csparam half     = {half}
+.csparam q        = {q}
+.csparam approach = {approach}
+.csparam tmove    = {tmove}
+.csparam tread1   = {tread1}
+.csparam tread2   = {tread2}
 
-* Output loads: one kit flip-flop D input each (sg13g2_dfrbp_1: D drives one 0.42u/0.13u NMOS and one
-* 0.42u/0.13u PMOS gate), as MOS gate capacitors, plus the wire to the sequencer.
-xlan 0 above_lo 0 0 sg13_lv_nmos w=0.42u l=0.13u ng=1
-xlap vin above_lo vin vin sg13_lv_pmos w=0.42u l=0.13u ng=1
-xlbn 0 below_hi 0 0 sg13_lv_nmos w=0.42u l=0.13u ng=1
-xlbp vin below_hi vin vin sg13_lv_pmos w=0.42u l=0.13u ng=1
-Cw_above_lo above_lo 0 5f   ; ~50 um of M2 to the sequencer's flip-flop
-Cw_below_hi below_hi 0 5f   ; ~50 um of M2 to the sequencer's flip-flop
+*---- Supply, FB and window levels ---------------------------------------------
+* Each window level is vcm in series with a source for FB - VWIN, because alter
+* takes six significant digits and would round 0.55 V + FB - VWIN coarser than q.
+vsup   vsup    0       {vdd}
+rsup   vsup    vin     1
+vfb    fb_s    0       {vcm}
+rfb    fb_s    fb      1                              ; VOUT, stiff
+vcmlo  lo_c    0       {vcm}
+vlo    lo_c    lo_s    pwl(0 {-span} {tmove} {-span} {tmove+1n} {span})
+rlo    lo_s    vwin_lo 1k                             ; tester's source
+vcmhi  hi_c    0       {vcm}
+vhi    hi_c    hi_s    pwl(0 {-span} {tmove} {-span} {tmove+1n} {span})
+rhi    hi_s    vwin_hi 1k
 
-.save v(above_lo) v(below_hi) v(vin) v(fb) v(vwin_lo) v(vwin_hi)
-.tran 1n {tstop}
+*---- Strobe -------------------------------------------------------------------
+vck    ck_s    0       pulse(0 {vdd} {tstrobe1-50p} 100p 100p 9.9n {tgap})
+rck    ck_s    clk_cmp 50
+
+*---- Device under test and loads ----------------------------------------------
+xdut   vin 0 fb vwin_lo vwin_hi clk_cmp above_lo below_hi cr_tcmp
+cla    above_lo  0  5f                                ; one D input and wire
+clb    below_hi  0  5f
+
+* The latches start cleared. A failed operating point would leave them midway.
+.ic v(xdut.qa)=0 v(xdut.qab)={vdd} v(xdut.qb)=0 v(xdut.qbb)={vdd}
+
+* A decision close to a tie stopped on 'timestep too small' at VIN with the
+* default reltol.
+.option reltol=1e-4
+.save v(above_lo) v(below_hi)
+.tran 0.2n {tstop} 0 2n
 
 .control
-* Uniform 1 ns grid (the .tran step): index i is t = i ns. Strobe k rises at index 10 + 20k; its verdict
-* is read at index 29 + 20k (1 ns before strobe k+1).
-let pass = 0
-let nst = 24
-let good = 1
-while pass lt 2
-  if pass eq 1
-    alterparam n = 30
-    alterparam step = 0.3m
-    alterparam fbl0 = $&x_lo
-    alterparam fbh0 = $&x_hi
-    reset
-    let nst = 30
+*---- Brackets in steps of q ---------------------------------------------------
+* ABOVE_LO reads 0 at low_lo and 1 at high_lo. BELOW_HI reads 1 at low_hi and 0
+* at high_hi. Step 0 checks both ends of the span, steps 1 to nstep bisect.
+let low_lo     = -half
+let high_lo    = half
+let low_hi     = -half
+let high_hi    = half
+let last_lo    = -half
+let last_hi    = -half
+let next_lo    = half
+let next_hi    = half
+let verdict_lo = 0
+let verdict_hi = 1
+let first_lo   = 0
+let first_hi   = 0
+let above      = 0
+let below      = 0
+let level1     = 0
+let level2     = 0
+let tedge      = tmove + 1n
+let read_v     = 0
+let valid      = 0
+let bad        = 0
+let flipped_lo = vector(nstep + 1) * 0
+let flipped_hi = vector(nstep + 1) * 0
+let level_lo   = vector(nstep + 1) * 0
+let level_hi   = vector(nstep + 1) * 0
+let k          = 0
+
+while k le nstep
+  if k gt 0
+    let next_lo = (low_lo + high_lo) / 2
+    let next_hi = (low_hi + high_hi) / 2
+    if approach ne 0
+      let last_lo    = approach * half
+      let last_hi    = approach * half
+      let verdict_lo = approach gt 0
+      let verdict_hi = approach lt 0
+    end
+    let level1 = last_lo * q
+    let level2 = next_lo * q
+    alter @vlo[pwl] = [ 0 $&level1 $&tmove $&level1 $&tedge $&level2 ]
+    let level1 = last_hi * q
+    let level2 = next_hi * q
+    alter @vhi[pwl] = [ 0 $&level1 $&tmove $&level1 $&tedge $&level2 ]
   end
   run
-  linearize v(above_lo) v(below_hi) v(vin) v(fb) v(vwin_lo) v(vwin_hi)
-  let vh = v(vin)[0] / 2
-  let al = v(above_lo)
-  let bh = v(below_hi)
-  let fbv = v(fb)
-  let vlo = v(vwin_lo)
-  let vhi = v(vwin_hi)
-* ---- LO edge, strobes 1..nst: the first verdict must read 0, a later one 1.
-  let f_lo = 0
-  if al[49] gt vh
-    let good = 0
-  end
-  let k = 2
-  while k le nst
-    if f_lo eq 0
-      let i = 29 + 20 * k
-      if al[i] gt vh
-        let j = 10 + 20 * k
-        let s_lo = fbv[j]
-        let w_lo = vlo[j]
-        let f_lo = 1
-      end
+
+*---- Verdicts, each near a rail -----------------------------------------------
+  let read_v = vdd / 2
+  meas tran read_v find v(above_lo) at=$&tread1
+  let valid  = (read_v lt 0.2 * vdd) or (read_v gt 0.8 * vdd)
+  let bad    = bad + (valid eq 0)
+  let first_lo = read_v gt vdd / 2
+  let read_v = vdd / 2
+  meas tran read_v find v(below_hi) at=$&tread1
+  let valid  = (read_v lt 0.2 * vdd) or (read_v gt 0.8 * vdd)
+  let bad    = bad + (valid eq 0)
+  let first_hi = read_v gt vdd / 2
+  let read_v = vdd / 2
+  meas tran read_v find v(above_lo) at=$&tread2
+  let valid  = (read_v lt 0.2 * vdd) or (read_v gt 0.8 * vdd)
+  let bad    = bad + (valid eq 0)
+  let above = read_v gt vdd / 2
+  let read_v = vdd / 2
+  meas tran read_v find v(below_hi) at=$&tread2
+  let valid  = (read_v lt 0.2 * vdd) or (read_v gt 0.8 * vdd)
+  let bad    = bad + (valid eq 0)
+  let below = read_v gt vdd / 2
+
+*---- Bisection ----------------------------------------------------------------
+* A first strobe that disagrees with the step before it, at the same level, gave
+* a verdict that depends on what came before. history_mv is the largest distance
+* of such a level from the trip point.
+  if k eq 0
+    let bad = bad + (first_lo ne 0) + (first_hi ne 1) + (above ne 1) + (below ne 0)
+  else
+    let flipped_lo[$&k] = first_lo ne verdict_lo
+    let flipped_hi[$&k] = first_hi ne verdict_hi
+    let level_lo[$&k]   = last_lo
+    let level_hi[$&k]   = last_hi
+    if above eq 1
+      let high_lo = next_lo
+    else
+      let low_lo = next_lo
     end
-    let k = k + 1
-  end
-* ---- HI edge, strobes kh..kh+nst-1: the first verdict must read 1, a later one 0.
-  let kh = nst + 10
-  let f_hi = 0
-  let i = 29 + 20 * kh
-  if bh[i] lt vh
-    let good = 0
-  end
-  let k = kh + 1
-  while k lt kh + nst
-    if f_hi eq 0
-      let i = 29 + 20 * k
-      if bh[i] lt vh
-        let j = 10 + 20 * k
-        let s_hi = fbv[j]
-        let w_hi = vhi[j]
-        let f_hi = 1
-      end
+    if below eq 1
+      let low_hi = next_hi
+    else
+      let high_hi = next_hi
     end
-    let k = k + 1
   end
-  if f_lo eq 0
-    let good = 0
+  let last_lo    = next_lo
+  let last_hi    = next_hi
+  let verdict_lo = above
+  let verdict_hi = below
+
+  if bad gt 0
+    let k = nstep
   end
-  if f_hi eq 0
-    let good = 0
-  end
-  if good eq 0
-    let pass = 2
-  end
-* fine span: 7.5 mV below the coarse flip point to 1.5 mV above it
-  if pass eq 0
-    let x_lo = s_lo - 7.5m
-    let x_hi = s_hi - 7.5m
-  end
-  let pass = pass + 1
+  let k = k + 1
 end
-if good eq 1
-  let off_lo = 1000 * (s_lo - w_lo)
-  let off_hi = 1000 * (s_hi - w_hi)
-  echo "offset_mv = $&off_lo"
-  echo "offset_hi_mv = $&off_hi"
+
+*---- Figures ------------------------------------------------------------------
+if bad gt 0
+  echo "cmp_offset: a trip point outside the span, or a verdict off the rails"
+  quit 1
 end
+let offset_lo = (low_lo + high_lo) / 2 * q * 1000
+let offset_hi = (low_hi + high_hi) / 2 * q * 1000
+echo "offset_mv = $&offset_lo"
+echo "offset_hi_mv = $&offset_hi"
+let history_lo = vecmax(flipped_lo * abs(level_lo - (low_lo + high_lo) / 2))
+let history_hi = vecmax(flipped_hi * abs(level_hi - (low_hi + high_hi) / 2))
+let history = history_lo
+if history_hi gt history_lo
+  let history = history_hi
+end
+let history = history * q * 1000
+echo "history_mv = $&history"
 .endc
 .end

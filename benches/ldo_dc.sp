@@ -1,15 +1,19 @@
-* ldo_dc: cr_top, converter stopped. Source-only (SNK_EN low) with a 1 mA load, then sink-only
-* (SRC_EN low) with 0.5 mA sourced into VOUT; vout_err_mv = the larger error of the two operating
-* points, signed (benches/post.py ldo_dc; the row runs it over mismatch samples).
+*-------------------------------------------------------------------------------
+* ldo_dc.sp    LDO regulation point on cr_top, converter stopped
+*-------------------------------------------------------------------------------
 .param conv_en=0 src_en=1 snk_en=0
 .include benches/top_bench.inc
-vsup vin_src 0 {vdd}
-vfb vout fb 0
-iload vout 0 1m
-isrcl 0 vout 0
+
+*---- Stimulus ------------------------------------------------------------------
+vsup   vin_src  0     {vdd}
+vfb    vout     fb    0
+iload  vout     0     1m                                ; source-only point
+isrcl  0        vout  0                                 ; sink-only point
 .csparam vddc={vdd}
+
+*---- Run -----------------------------------------------------------------------
+* Each op makes a new plot, so the first result is carried across in a control variable.
 .control
-* each op makes a new plot: carry the first result across in a control variable
 op
 let e_src = (v(vout) - 0.55) * 1000
 set e_src_val = "$&e_src"
@@ -22,7 +26,6 @@ let e_snk = (v(vout) - 0.55) * 1000
 let e_src = $e_src_val
 echo "vout_src_err_mv = $&e_src"
 echo "vout_snk_err_mv = $&e_snk"
-* the worst of the two is taken by benches/post.py ldo_dc from this file (one row: source-only, sink-only)
 wrdata ldo_dc.txt e_src e_snk
 .endc
 .end

@@ -1,12 +1,16 @@
-* loop_src: cr_top, converter stopped, source device regulating: a load of {iload} (0.5 or 1.5 mA) sinks from VOUT.
-* The loop is broken between VOUT and FB by a series AC source (FB is a port of cr_top): the DC
-* point is the loop's own, and T = -v(vout)/v(fb) (the FB pin is a gate: no loading to correct).
-* benches/post.py loop prints fc_hz and pm_deg.
+*-------------------------------------------------------------------------------
+* loop_src.sp    Source loop gain on cr_top, converter stopped
+*-------------------------------------------------------------------------------
+* vinj breaks the loop between VOUT and FB; FB is a gate, so T = -v(vout)/v(fb) exactly.
 .param conv_en=0 src_en=1 snk_en=1
 .include benches/top_bench.inc
-vsup vin_src 0 {vdd}
-vinj fb vout dc 0 ac 1
-iload vout 0 {iload}
+
+*---- Stimulus ------------------------------------------------------------------
+vsup   vin_src  0     {vdd}
+vinj   fb       vout  dc 0  ac 1
+iload  vout     0     {iload}                           ; drawn by the load
+
+*---- Run -----------------------------------------------------------------------
 .control
 ac dec 40 1k 1g
 let tl = -v(vout)/v(fb)

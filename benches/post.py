@@ -2,7 +2,7 @@
 """Post scripts of cumreg's top-level benches: read the waveforms a deck wrote with `wrdata` in
 $SIGNOFF_DIR (or the folder given with --dir) and print its figures as "name = number".
 
-    python3 benches/post.py load|ldo_dc|eff|psrr|iq|loop|startup [--dir DIR]
+    python3 benches/post.py load|ldo_dc|eff|psrr|iq|loop|startup|modes|noload|thevenin [--dir DIR]
 
 Each figure comes from benches/measure.py; a figure that cannot be measured is not printed, and
 the script exits non-zero with the reason.
@@ -40,6 +40,7 @@ def settled_average(t, v, t0, t1, min_periods=4):
 
 def load(d):
     w = M.read_wrdata(os.path.join(d, "load.txt"), ["vout", "iload", "imp", "imn"])
+    imp, imn = np.abs(w["imp"]), np.abs(w["imn"])
     t, v = w["t"], w["vout"]
     plats = plateau_windows(t, w["iload"], float(t[-1]))
     if len(plats) != 3:
@@ -60,9 +61,9 @@ def load(d):
     # crossing: the source device's current rising 0.1 mA above its level before the step
     # (where the converter alone carries 1.5 mA above the dead zone, as at fast corners and high VIN,
     # the source never conducts: then there is no crossing, and the script says so instead)
-    pre = M.average(t, np.abs(w["imp"]), max(t_step - 0.4e-6, plats[0][0]), t_step)
+    pre = M.average(t, imp, max(t_step - 0.4e-6, plats[0][0]), t_step)
     try:
-        t_x = M.first_crossing(t, np.abs(w["imp"]), pre + 0.1e-3, t_step, rising=True)
+        t_x = M.first_crossing(t, imp, pre + 0.1e-3, t_step, rising=True)
     except M.MeasureError:
         t_x = None
     print(f"vout_err_mv = {err * 1e3:.3f}")
@@ -72,7 +73,24 @@ def load(d):
         print("t_cross: none, the source device never takes 0.1 mA more after the step (the converter carries it)")
     else:
         print(f"t_cross_ns = {(t_x - t_step) * 1e9:.2f}")
-    print(f"overlap_ua = {M.overlap(w['imp'], w['imn']) * 1e6:.3f}")
+    print(f"overlap_ua = {M.overlap(imp, imn) * 1e6:.3f}")
+
+
+def step(d):
+    """Undershoot of one load step: the settled average before it less the least VOUT in the
+    2 us after it."""
+    w = M.read_wrdata(os.path.join(d, "step.txt"), ["vout", "iload"])
+    t, v = w["t"], w["vout"]
+    plats = plateau_windows(t, w["iload"], float(t[-1]))
+    if len(plats) != 2 or not plats[1][2] > plats[0][2]:
+        raise M.MeasureError(f"expected one rising load step, found {len(plats)} plateaus")
+    _, _, before = settled_average(t, v, plats[0][0], plats[0][1])
+    t_step = plats[1][0] - 5e-9
+    if t[-1] < t_step + WINDOW_AFTER_STEP:
+        raise M.MeasureError("the run ends less than 2 us after the step")
+    seg = (t >= t_step) & (t <= t_step + WINDOW_AFTER_STEP)
+    print(f"vout_before_v = {before:.6f}")
+    print(f"undershoot_mv = {(before - float(np.min(v[seg]))) * 1e3:.3f}")
 
 
 def ldo_dc(d):
@@ -130,6 +148,25 @@ def loop(d):
     print(f"pm_deg = {pm:.3f}")
 
 
+def loops(d):
+    """Loop margins at several load points of one run (files loop_<point>.txt): each point's, then
+    the worst, so that one mismatch sample is judged at all of them."""
+    names = sorted(f for f in os.listdir(d) if f.startswith("loop_") and f.endswith(".txt"))
+    if not names:
+        raise M.MeasureError(f"no loop_<point>.txt files in {d}")
+    pms, fcs = [], []
+    for name in names:
+        w = M.read_wrdata(os.path.join(d, name), ["re", "im"])
+        fc, pm = M.loop_margin(w["t"], w["re"] + 1j * w["im"])
+        point = name[len("loop_"):-len(".txt")].replace(".", "p")
+        print(f"fc_{point}_hz = {fc:.6g}")
+        print(f"pm_{point}_deg = {pm:.3f}")
+        pms.append(pm)
+        fcs.append(fc)
+    print(f"fc_hz = {min(fcs):.6g}")
+    print(f"pm_deg = {min(pms):.3f}")
+
+
 def startup(d, vin_ok=1.08, band=0.025):
     """Settling after the supply enters its specified range (VIN >= 1.08 V): the time from then
     until VOUT enters 0.55 V +/- 25 mV for good (0 when it is already there and stays)."""
@@ -144,17 +181,194 @@ def startup(d, vin_ok=1.08, band=0.025):
     print(f"t_settle_us = {(t_in - t_ok) * 1e6:.4f}")
 
 
+# ---- Test-mode states (benches/modes.sp) ---------------------------------------
+
+WINDOW_LO, WINDOW_HI = 0.525, 0.575
+MODES = [("src", "11"), ("snk", "11"), ("off_src", "10"), ("off", "01")]
+VERDICT_DELAY = 25e-9   # strobe rise to reading the latched verdicts
+
+
+def settle_time(t, v, t0, t1, target=VREF, band=0.010):
+    """Time from t0 until v enters target +/- band and stays there up to t1. Refused when the
+    settled stretch before t1 is shorter than the settling itself: the dwell was too short to tell."""
+    seg = np.nonzero((t >= t0) & (t <= t1))[0]
+    if len(seg) < 2:
+        raise M.MeasureError(f"no samples in {t0:.4g}..{t1:.4g} s")
+    out = np.abs(v[seg] - target) > band
+    if out[-1]:
+        raise M.MeasureError(f"{v[seg[-1]]:.4f} V at {t1:.4g} s, outside {target} V +/- {band * 1e3:.0f} mV")
+    late = np.nonzero(out)[0]
+    t_in = float(t[seg[late[-1] + 1]]) if len(late) else t0
+    if t1 - t_in < t_in - t0:
+        raise M.MeasureError(f"inside the band for {(t1 - t_in) * 1e9:.0f} ns only, after {(t_in - t0) * 1e9:.0f} ns of settling")
+    return t_in - t0
+
+
+def slope(t, v, t0, t1):
+    """Least-squares slope of v over [t0, t1], on a uniform grid so that dense simulator steps
+    do not weigh more."""
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise M.MeasureError(f"slope window {t0:.4g}..{t1:.4g} s lies outside the run")
+    tg = np.linspace(t0, t1, 1000)
+    return float(np.polyfit(tg, np.interp(tg, t, v), 1)[0])
+
+
+def strobes(t, clk):
+    """Rising edges of the strobe at half its high level."""
+    high = float(np.max(clk))
+    if high < 0.5:
+        raise M.MeasureError(f"the strobe never rises (peak {high:.3f} V)")
+    rise = np.nonzero((clk[:-1] < 0.5 * high) & (clk[1:] >= 0.5 * high))[0]
+    edges = [M.first_crossing(t, clk, 0.5 * high, float(t[k]), rising=True) for k in rise]
+    return edges, high
+
+
+def verdict(t, out, t_read, high):
+    """A latched output read as 0 or 1; between 20 % and 80 % of the rail it is neither."""
+    level = float(np.interp(t_read, t, out)) / high
+    if level > 0.8:
+        return "1"
+    if level < 0.2:
+        return "0"
+    raise M.MeasureError(f"an output reads {level * 100:.0f} % of the rail at {t_read:.4g} s")
+
+
+def modes(d):
+    """Settling of SRC and SNK, the both-off ramps and their exits from the window, and the
+    verdicts latched at each state's strobe."""
+    w = M.read_wrdata(os.path.join(d, "modes.txt"), ["vout", "iload", "clk", "above_lo", "below_hi"])
+    t, v = w["t"], w["vout"]
+    changes = [s[0] for s in M.steps(t, w["iload"], FSTEP)]
+    if len(changes) != len(MODES) - 1:
+        raise M.MeasureError(f"expected {len(MODES) - 1} state changes of the tester load, found {len(changes)}")
+    starts = [float(t[0])] + changes
+    ends = changes + [float(t[-1])]
+    edges, high = strobes(t, w["clk"])
+    if len(edges) != len(MODES) or any(not a < s < b for s, a, b in zip(edges, starts, ends)):
+        raise M.MeasureError(f"expected one strobe in each of the {len(MODES)} states, found {len(edges)}")
+
+    word, figures = [], []
+    for (name, _), a, b, s in zip(MODES, starts, ends, edges):
+        if s + VERDICT_DELAY >= b:
+            raise M.MeasureError(f"the {name} strobe comes too late to read its verdict before the state ends")
+        word.append(verdict(t, w["above_lo"], s + VERDICT_DELAY, high) + verdict(t, w["below_hi"], s + VERDICT_DELAY, high))
+        if name in ("src", "snk"):
+            figures.append((f"settle_{name}_ns", settle_time(t, v, a, s) * 1e9))
+            continue
+        rising = name == "off_src"
+        level = WINDOW_HI + 0.010 if rising else WINDOW_LO - 0.010
+        rate = slope(t, v, a + 0.25 * (s - a), s)
+        if rising != (rate > 0):
+            raise M.MeasureError(f"VOUT moves the wrong way in {name}: {rate * 1e-3:.2f} mV/us")
+        try:
+            t_exit = M.first_crossing(t, v, level, a, rising=rising)
+        except M.MeasureError:
+            t_exit = b
+        if t_exit >= s:
+            raise M.MeasureError(f"VOUT does not pass {level:.3f} V before the {name} strobe")
+        # the slope on the way out, where C_node is taken near 0.55 V: the decap's C(V) makes
+        # the ramp bend once VOUT is far from it
+        rate = slope(t, v, a + 0.25 * (t_exit - a), t_exit)
+        figures.append((f"slope_{name}_mv_per_us", rate * 1e-3))
+        figures.append((f"t_exit_{name}_ns", (t_exit - a) * 1e9))
+        if rising:
+            figures.append((f"vout_max_{name}_v", float(np.max(v[(t >= a) & (t <= b)]))))
+        else:
+            figures.append((f"vout_min_{name}_v", float(np.min(v[(t >= a) & (t <= b)]))))
+            i_tester = M.average(t, w["iload"], a + 0.25 * (t_exit - a), t_exit)
+            figures.append(("cnode_nf", -i_tester / rate * 1e9))
+
+    for name, value in figures:
+        print(f"{name} = {value:.4g}")
+    print("word: " + " ".join(word))
+    print(f"word_ok = {int(word == [bits for _, bits in MODES])}")
+
+
+# ---- Output at no load after a kick (benches/noload.sp) ------------------------
+
+def crossings(v, level, hysteresis):
+    """Swings of v through level that reach +/- hysteresis on both sides: a monotonic tail gives
+    at most one, ringing a few, a limit cycle two a period."""
+    x = v - level
+    side, count = 0, 0
+    for y in x:
+        s = 1 if y > hysteresis else -1 if y < -hysteresis else 0
+        if s and s != side:
+            count += side != 0
+            side = s
+    return count
+
+
+def noload(d, window=2e-6, hysteresis=20e-6):
+    """Peak-to-peak of VOUT over the last window and the window before it, and the swings
+    through the last window's mean from the end of the kick on (the loop rings at a few
+    hundred kHz at no load, longer than one window)."""
+    w = M.read_wrdata(os.path.join(d, "noload.txt"), ["vout", "iload"])
+    t, v = w["t"], w["vout"]
+    kick = M.steps(t, w["iload"], 20e-6)
+    if len(kick) != 2:
+        raise M.MeasureError(f"expected a kick (on and off), found {len(kick)} steps of the load")
+    t_end = float(t[-1])
+    if t_end - 2 * window < kick[-1][0]:
+        raise M.MeasureError(f"the two {window * 1e6:.0f} us windows start before the kick ends")
+    rest = M.average(t, v, t_end - window, t_end)
+    print(f"vout_pp_mv = {M.ripple_pp(t, v, t_end - window, t_end) * 1e3:.4f}")
+    print(f"vout_pp_prior_mv = {M.ripple_pp(t, v, t_end - 2 * window, t_end - window) * 1e3:.4f}")
+    print(f"crossings = {crossings(v[t >= kick[-1][0]], rest, hysteresis)}")
+
+
+# ---- Thevenin source of the converter alone (benches/psrr_centre.py) ------------
+
+def thevenin(d, window=10 * PERIOD, drift=0.2e-3):
+    """Open-circuit level and output resistance from two settled load plateaus, pass devices
+    off: each plateau's VOUT is averaged over its last whole periods, whose two halves must
+    agree within the drift."""
+    w = M.read_wrdata(os.path.join(d, "thevenin.txt"), ["vout", "iload"])
+    t, v = w["t"], w["vout"]
+    plats = plateau_windows(t, w["iload"], float(t[-1]))
+    if len(plats) != 2:
+        raise M.MeasureError(f"expected two load plateaus, found {len(plats)}")
+    levels = []
+    for t0, t1, i in plats:
+        if t1 - window < t0:
+            raise M.MeasureError(f"the {i * 1e3:.2f} mA plateau is shorter than its {window * 1e9:.0f} ns window")
+        a = M.average(t, v, t1 - window, t1 - window / 2)
+        b = M.average(t, v, t1 - window / 2, t1)
+        if abs(b - a) >= drift:
+            raise M.MeasureError(f"the {i * 1e3:.2f} mA plateau drifts {abs(b - a) * 1e3:.3f} mV within its window")
+        levels.append((i, 0.5 * (a + b)))
+    (i1, v1), (i2, v2) = levels
+    rout = (v1 - v2) / (i2 - i1)
+    if not 1.0 < rout < 1e3:
+        raise M.MeasureError(f"output resistance {rout:.4g} ohm is not a converter's")
+    return v1 + i1 * rout, rout
+
+
+def centre_vin(vdd, voc, rout, iload=1e-3):
+    """The input at which the converter alone gives 0.55 V at iload: its open-circuit level
+    moves as VIN/2."""
+    return vdd + 2 * (VREF + iload * rout - voc)
+
+
 def main():
     p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    p.add_argument("what", choices=["load", "ldo_dc", "eff", "psrr", "iq", "loop", "startup"])
+    p.add_argument("what", choices=["load", "ldo_dc", "eff", "psrr", "iq", "loop", "startup",
+                                    "modes", "noload", "thevenin", "loops", "step"])
     p.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     p.add_argument("--t-on", type=float, default=None, help="psrr: when the tone starts (s)")
+    p.add_argument("--vdd", type=float, default=None, help="thevenin: the run's input, for vin_centre_v (V)")
     a = p.parse_args()
     try:
         if a.what == "psrr":
             if a.t_on is None:
                 raise M.MeasureError("psrr needs --t-on")
             psrr(a.dir, a.t_on)
+        elif a.what == "thevenin":
+            voc, rout = thevenin(a.dir)
+            print(f"voc_v = {voc:.5f}")
+            print(f"rout_ohm = {rout:.3f}")
+            if a.vdd is not None:
+                print(f"vin_centre_v = {centre_vin(a.vdd, voc, rout):.5f}")
         else:
             globals()[a.what](a.dir)
     except M.MeasureError as e:

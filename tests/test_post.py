@@ -68,6 +68,31 @@ def test_load_without_source_crossing_still_prints_the_rest(tmp_path):
     assert f["undershoot_mv"] == pytest.approx(24.0, abs=0.1)
 
 
+def write_step(path, dip=0.020, t_end=3.6e-6):
+    t = np.arange(0, t_end + 1e-13, 0.5e-9)
+    ts = 1.5e-6
+    iload = np.interp(t, [0, ts, ts + 1e-9, t[-1]], [0.5e-3, 0.5e-3, 1.5e-3, 1.5e-3])
+    v = np.where(t < ts, 0.553 + 0.001 * np.sin(2 * math.pi * 50e6 * t),
+                 0.548 - dip * np.exp(-(t - ts) / 0.2e-6))
+    np.savetxt(path, np.column_stack([t, v, t, iload]))
+
+
+def test_step_known_undershoot(tmp_path):
+    write_step(tmp_path / "step.txt")
+    r = post("step", tmp_path)
+    assert r.returncode == 0, r.stdout
+    assert figures(r.stdout)["undershoot_mv"] == pytest.approx(25.0, abs=0.15)  # 0.553 - 0.528 V
+    write_step(tmp_path / "step.txt", dip=0.040)
+    assert figures(post("step", tmp_path).stdout)["undershoot_mv"] == pytest.approx(45.0, abs=0.15)
+
+
+def test_step_too_short_or_missing_fails(tmp_path):
+    assert post("step", tmp_path).returncode != 0
+    write_step(tmp_path / "step.txt", t_end=2.5e-6)
+    r = post("step", tmp_path)
+    assert r.returncode != 0 and "2 us" in r.stdout
+
+
 def test_load_missing_waveform_fails(tmp_path):
     r = run_post(tmp_path)
     assert r.returncode != 0 and "cannot read" in r.stdout
@@ -176,3 +201,248 @@ def test_loop_margin_from_the_deck_file(tmp_path):
     got = figures(r.stdout)
     assert got["fc_hz"] == pytest.approx(25.02e6, rel=5e-3)
     assert got["pm_deg"] == pytest.approx(math.degrees(math.atan(got["fc_hz"] / 1e6)), abs=0.5)
+
+
+def test_loops_worst_of_the_points_in_both_orders(tmp_path):
+    f = np.logspace(3, 9, 241)
+    s = 1j * f
+    wide = (5e6 / s) ** 2 * (1 + s / 1e6)                 # PM ~88 deg
+    narrow = (2e6 / s) ** 2 * (1 + s / 1e6)               # PM ~75 deg, lower crossover
+    for first, second in ((wide, narrow), (narrow, wide)):
+        save(tmp_path / "loop_0.25m.txt", f, first.real, first.imag)
+        save(tmp_path / "loop_1.5m.txt", f, second.real, second.imag)
+        r = post("loops", tmp_path)
+        assert r.returncode == 0, r.stdout
+        got = figures(r.stdout)
+        assert got["pm_deg"] == pytest.approx(min(got["pm_0p25m_deg"], got["pm_1p5m_deg"]))
+        assert got["pm_deg"] == pytest.approx(math.degrees(math.atan(got["fc_hz"] / 1e6)), abs=0.5)
+        assert 4e6 < got["fc_hz"] < 6e6                   # the narrow loop's crossover, not 25 MHz
+
+
+def test_loops_without_files_or_with_a_garbled_one_fails(tmp_path):
+    r = post("loops", tmp_path)
+    assert r.returncode != 0 and "no loop_" in r.stdout
+    (tmp_path / "loop_0.5m.txt").write_text("1e3 x 1e3 0\n")
+    assert post("loops", tmp_path).returncode != 0
+
+
+# ---- modes ----------------------------------------------------------------------
+
+def write_modes(path, word=("11", "11", "10", "01"), strobes=(1.96e-6, 4.96e-6, 8.96e-6, 10.96e-6),
+                off_src_rate=20e3, src_tail=0.03, src_offset=0.0, mid_rail=False):
+    """SRC settles into 10 mV after 0.1 us ln 3, SNK after 0.2 us ln 4; OFF_SRC rises at 20 mV/us
+    from 0.552 V (0.585 V after 1.65 us), OFF falls at 90 mV/us (0.515 V after 1.3 us)."""
+    t = np.arange(0, 11e-6 + 1e-13, 1e-9)
+    changes = [2e-6, 5e-6, 9e-6]
+    iload = np.interp(t, [0, 2e-6, 2.001e-6, 5e-6, 5.001e-6, 9e-6, 9.001e-6, 11e-6],
+                      [1e-3, 1e-3, -0.5e-3, -0.5e-3, -0.1e-3, -0.1e-3, 0.5e-3, 0.5e-3])
+    v = np.empty_like(t)
+    s = t < 2e-6
+    v[s] = 0.55 + src_offset + src_tail * np.exp(-t[s] / 0.1e-6)
+    s = (t >= 2e-6) & (t < 5e-6)
+    v[s] = 0.55 - 0.04 * np.exp(-(t[s] - 2e-6) / 0.2e-6)
+    s = (t >= 5e-6) & (t < 9e-6)
+    v[s] = 0.552 + off_src_rate * (t[s] - 5e-6)
+    top = 0.552 + off_src_rate * 4e-6
+    s = t >= 9e-6
+    v[s] = top - 90e3 * (t[s] - 9e-6)
+    clk = np.zeros_like(t)
+    above, below = np.zeros_like(t), np.zeros_like(t)
+    for k, ts in enumerate(strobes):
+        clk[(t >= ts) & (t < ts + 10e-9)] = 1.2
+        after = t >= ts + 3e-9
+        above[after] = 1.2 * int(word[k][0])
+        below[after] = 1.2 * int(word[k][1])
+    if mid_rail:
+        below[t >= strobes[2] + 3e-9] = 0.6
+    save(path, t, v, iload, clk, above, below)
+    return changes
+
+
+def test_modes_known_figures(tmp_path):
+    write_modes(tmp_path / "modes.txt")
+    r = post("modes", tmp_path)
+    assert r.returncode == 0, r.stdout
+    f = figures(r.stdout)
+    assert f["settle_src_ns"] == pytest.approx(1e2 * math.log(3), abs=1.5)
+    assert f["settle_snk_ns"] == pytest.approx(2e2 * math.log(4), abs=1.5)
+    assert f["slope_off_src_mv_per_us"] == pytest.approx(20.0, rel=1e-3)
+    assert f["slope_off_mv_per_us"] == pytest.approx(-90.0, rel=1e-3)
+    assert f["t_exit_off_src_ns"] == pytest.approx(1650.0, abs=1.0)
+    assert f["t_exit_off_ns"] == pytest.approx(1300.0, abs=1.0)
+    assert f["vout_max_off_src_v"] == pytest.approx(0.632, abs=1e-4)
+    assert f["vout_min_off_v"] == pytest.approx(0.452, abs=1e-4)
+    assert f["cnode_nf"] == pytest.approx(0.5e-3 / 90e3 * 1e9, rel=2e-3)
+    assert "word: 11 11 10 01" in r.stdout and f["word_ok"] == 1
+
+
+def test_modes_wrong_word(tmp_path):
+    # the two both-off verdicts swapped: a stuck or swapped comparator output
+    write_modes(tmp_path / "modes.txt", word=("11", "11", "01", "10"))
+    r = post("modes", tmp_path)
+    assert r.returncode == 0, r.stdout
+    assert "word: 11 11 01 10" in r.stdout and figures(r.stdout)["word_ok"] == 0
+
+
+@pytest.mark.parametrize("kwargs,says", [
+    (dict(mid_rail=True), "of the rail"),                                     # a verdict read between rails
+    (dict(strobes=(1.96e-6, 4.96e-6, 8.96e-6)), "one strobe in each"),       # a strobe missing
+    (dict(strobes=(1.96e-6, 4.96e-6, 6.5e-6, 10.96e-6)), "before the off_src strobe"),  # strobed before the exit
+    (dict(off_src_rate=5e3), "before the off_src strobe"),                   # too slow to leave the window
+    (dict(off_src_rate=-5e3), "wrong way"),                                  # a sink that leaks
+    (dict(src_offset=0.012), "outside"),                                     # SRC settles 12 mV off
+])
+def test_modes_refuses(tmp_path, kwargs, says):
+    write_modes(tmp_path / "modes.txt", **kwargs)
+    r = post("modes", tmp_path)
+    assert r.returncode != 0 and says in r.stdout, r.stdout
+    assert "word_ok" not in r.stdout
+
+
+def test_modes_settling_too_close_to_the_strobe_is_refused(tmp_path):
+    # SRC inside the band only 0.9 us before its strobe, after 1.06 us of settling
+    write_modes(tmp_path / "modes.txt", src_tail=0.03 * math.exp(9.5))
+    r = post("modes", tmp_path)
+    assert r.returncode != 0 and "inside the band for" in r.stdout, r.stdout
+
+
+def test_modes_missing_and_garbled_input(tmp_path):
+    r = post("modes", tmp_path)
+    assert r.returncode != 0 and "cannot read" in r.stdout
+    (tmp_path / "modes.txt").write_text("0 0.55 0 1e-3 0 0 0 x 0 0\n")
+    r = post("modes", tmp_path)
+    assert r.returncode != 0 and "not numbers" in r.stdout
+
+
+# ---- noload ---------------------------------------------------------------------
+
+def noload_wave(t, tail):
+    iload = np.interp(t, [0, 0.5e-6, 0.501e-6, 1.5e-6, 1.501e-6, 8e-6], [0, 0, 50e-6, 50e-6, 0, 0])
+    return 0.55 + tail, iload
+
+
+def test_noload_decaying_tail(tmp_path):
+    t = np.arange(0, 8e-6 + 1e-13, 1e-9)
+    v, i = noload_wave(t, 10e-3 * np.exp(-np.maximum(t - 1.5e-6, 0) / 1e-6))
+    save(tmp_path / "noload.txt", t, v, i)
+    r = post("noload", tmp_path)
+    assert r.returncode == 0, r.stdout
+    f = figures(r.stdout)
+    assert f["vout_pp_mv"] == pytest.approx(10 * (math.exp(-4.5) - math.exp(-6.5)), rel=1e-3)
+    assert f["vout_pp_prior_mv"] == pytest.approx(10 * (math.exp(-2.5) - math.exp(-4.5)), rel=1e-3)
+    assert f["crossings"] == 1                  # ends below the last window's mean, once
+
+
+def test_noload_limit_cycle(tmp_path):
+    # 1 mV, 1 MHz from the kick on: 13 zeros of the sine between 1.5 and 8 us
+    t = np.arange(0, 8e-6 + 1e-13, 1e-9)
+    v, i = noload_wave(t, 1e-3 * np.sin(2 * math.pi * 1e6 * t + 0.3) * (t > 1.5e-6))
+    save(tmp_path / "noload.txt", t, v, i)
+    r = post("noload", tmp_path)
+    assert r.returncode == 0, r.stdout
+    f = figures(r.stdout)
+    assert f["vout_pp_mv"] == pytest.approx(2.0, abs=1e-3)
+    assert f["vout_pp_prior_mv"] == pytest.approx(2.0, abs=1e-3)
+    assert f["crossings"] == 13
+
+
+def test_noload_refuses(tmp_path):
+    r = post("noload", tmp_path)
+    assert r.returncode != 0 and "cannot read" in r.stdout
+    t = np.arange(0, 8e-6 + 1e-13, 1e-9)
+    save(tmp_path / "noload.txt", t, np.full_like(t, 0.55), np.zeros_like(t))
+    r = post("noload", tmp_path)
+    assert r.returncode != 0 and "kick" in r.stdout
+    # a run too short for two windows after the kick
+    t = np.arange(0, 4e-6 + 1e-13, 1e-9)
+    v, i = noload_wave(t, np.zeros_like(t))
+    save(tmp_path / "noload.txt", t, v, i)
+    r = post("noload", tmp_path)
+    assert r.returncode != 0 and "before the kick ends" in r.stdout
+
+
+# ---- thevenin and the dead-zone centre -------------------------------------------
+
+def write_thevenin(path, first, second, voc=0.6, rout=50.0, tau=0.2e-6):
+    """Two plateaus of 3 us with a 12.5 MHz ripple; VOUT approaches VOC - I Rout with tau."""
+    t = np.arange(0, 6e-6 + 1e-13, 0.5e-9)
+    iload = np.interp(t, [0, 3e-6, 3.001e-6, 6e-6], [first, first, second, second])
+    target = voc - iload * rout
+    v = np.empty_like(t)
+    a = t < 3e-6
+    v[a] = target[a] + (0.55 - target[0]) * np.exp(-t[a] / tau)
+    v[~a] = target[~a] + (target[0] - target[-1]) * np.exp(-(t[~a] - 3e-6) / tau)
+    v += 2e-3 * np.sin(2 * math.pi * 12.5e6 * t)
+    save(path, t, v, iload)
+
+
+@pytest.mark.parametrize("first,second", [(0.5e-3, 1.5e-3), (1.5e-3, 0.5e-3)])
+def test_thevenin_known_source_in_both_orders(tmp_path, first, second):
+    write_thevenin(tmp_path / "thevenin.txt", first, second, voc=0.6, rout=50.0)
+    r = post("thevenin", tmp_path, "--vdd", "1.2")
+    assert r.returncode == 0, r.stdout
+    f = figures(r.stdout)
+    assert f["voc_v"] == pytest.approx(0.6, abs=2e-4)
+    assert f["rout_ohm"] == pytest.approx(50.0, abs=0.2)
+    assert f["vin_centre_v"] == pytest.approx(1.2, abs=1e-3)
+
+
+def test_centre_vin():
+    import post as P
+    assert P.centre_vin(1.2, 0.6, 50.0) == pytest.approx(1.2)
+    # VOC 0.541 V at 1.08 V and 54.07 ohm: VOC must rise 63 mV, so VIN by twice that
+    assert P.centre_vin(1.08, 0.541, 54.07) == pytest.approx(1.20614, abs=1e-5)
+    assert P.centre_vin(1.32, 0.6583, 55.31) == pytest.approx(1.21402, abs=1e-5)
+
+
+def test_thevenin_refuses(tmp_path):
+    r = post("thevenin", tmp_path)
+    assert r.returncode != 0 and "cannot read" in r.stdout
+    # still settling in the averaging window
+    write_thevenin(tmp_path / "thevenin.txt", 0.5e-3, 1.5e-3, tau=1.5e-6)
+    r = post("thevenin", tmp_path)
+    assert r.returncode != 0 and "drifts" in r.stdout
+    # VOUT rising with load: no converter
+    write_thevenin(tmp_path / "thevenin.txt", 0.5e-3, 1.5e-3, rout=-50.0)
+    r = post("thevenin", tmp_path)
+    assert r.returncode != 0 and "not a converter" in r.stdout
+    # one plateau only
+    write_thevenin(tmp_path / "thevenin.txt", 1e-3, 1e-3)
+    r = post("thevenin", tmp_path)
+    assert r.returncode != 0 and "two load plateaus" in r.stdout
+
+
+# ---- psrr_centre's netlist check ---------------------------------------------------
+
+def leaf_netlist(path, skip=None, extra=""):
+    """One MOS in each cell that cr_top's levels place, as signoff's $SIGNOFF_NETLIST would hold them."""
+    import psrr_centre as P
+    levels = {}
+    for level in P.LEVELS:
+        levels.update(P.subckts(os.path.join(ROOT, level)))
+    leaves = {P.instance_of(line) for body in levels.values() for line in body if line[0] in "xX"} - set(levels)
+    text = ""
+    for name in sorted(leaves - {skip}):
+        text += f".subckt {name} a b\n+ c\nxm1 a b c c sg13_lv_nmos w=1u l=1u ng=1\n"
+        text += extra if name == "cr_decap" else ""
+        text += f".ends {name}\n"
+    path.write_text(text)
+    return leaves
+
+
+def test_netlist_check(tmp_path):
+    import psrr_centre as P
+    import measure as M
+    leaves = leaf_netlist(tmp_path / "cells.spice")
+    assert {"cr_sc_cell", "cr_ldo_core", "cr_decap", "cr_tcmp"} <= leaves
+    assert set(P.check_netlist(tmp_path / "cells.spice")) == leaves
+    # the bench's own cell alone, as signoff gives a command bench with one cell
+    leaf_netlist(tmp_path / "cells.spice", skip="cr_decap")
+    with pytest.raises(M.MeasureError, match="does not hold cr_decap"):
+        P.check_netlist(tmp_path / "cells.spice")
+    # a behavioural source in a cell
+    leaf_netlist(tmp_path / "cells.spice", extra="b1 a 0 i=1u\n")
+    with pytest.raises(M.MeasureError, match="not transistors"):
+        P.check_netlist(tmp_path / "cells.spice")
+    with pytest.raises(OSError):
+        P.check_netlist(tmp_path / "missing.spice")

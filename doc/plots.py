@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
-"""Draw the README's plot of the load bench from a run of it, as a small PNG.
+# -----------------------------------------------------------------------------
+# plots.py    The README's load-step plot from a load run
+# -----------------------------------------------------------------------------
+"""python3 doc/plots.py [RUN_FOLDER]   (default: build/signoff/cumreg.sim.load/spec/load/tt)
 
-    python3 docs/plots.py [RUN_FOLDER]     (default: build/signoff/cumreg.sim.load/spec/load/tt)
-
-The run folder is the one `signoff sim signoff/cumreg.toml load --corner tt` (make main) leaves; the plot is
-written to docs/load_tt.png and says which run it comes from.
+The run folder is the one `make main` leaves; the plot goes to doc/load_tt.png and names its run.
 """
 import os
 import sys
@@ -26,7 +26,7 @@ def main():
     a1.plot(t, w["vout"] * 1e3, lw=0.6, color="C0")
     a1.axhline(550, color="k", lw=0.5, ls=":")
     a1.set_ylabel("VOUT (mV)")
-    a1.set_title("cumreg load step, tt, 1.2 V, schematic (signoff sim load --corner tt)", fontsize=9)
+    a1.set_title("cumreg load step, tt, 1.2 V, extracted LDO core (signoff sim load --corner tt)", fontsize=9)
     a2.plot(t, w["iload"] * 1e3, lw=0.8, color="k", label="load")
     a2.plot(t, abs(w["imp"]) * 1e3, lw=0.8, color="C3", label="source MP")
     a2.plot(t, abs(w["imn"]) * 1e3, lw=0.8, color="C2", label="sink MN")

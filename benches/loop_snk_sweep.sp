@@ -1,0 +1,23 @@
+*-------------------------------------------------------------------------------
+* loop_snk_sweep.sp    Sink loop gain at three loads, one run
+*-------------------------------------------------------------------------------
+* The mismatch rows judge each sample at 0.25, 0.5 and 1.5 mA in one run, which loads the
+* models once instead of three times.
+.param conv_en=0 src_en=1 snk_en=1
+.include benches/top_bench.inc
+
+*---- Stimulus ------------------------------------------------------------------
+vsup   vin_src  0     {vdd}
+vinj   fb       vout  dc 0  ac 1
+isrcl  0        vout  0.25m
+
+*---- Run -----------------------------------------------------------------------
+.control
+foreach load 0.25m 0.5m 1.5m
+  alter isrcl dc = $load
+  ac dec 40 1k 1g
+  let tl = -v(vout)/v(fb)
+  wrdata loop_{$load}.txt real(tl) imag(tl)
+end
+.endc
+.end

@@ -1,0 +1,73 @@
+*-------------------------------------------------------------------------------
+* modes.sp    Test-mode states on cr_top, converter stopped
+*-------------------------------------------------------------------------------
+.param conv_en=0 src_en=1 snk_en=0
+.include benches/top_bench.inc
+.include benches/conv_ic.inc
+
+*---- State schedule ------------------------------------------------------------
+* Each dwell is at least about twice what its state needs at C_node = 8.5-9 nF
+* (settling, or the exit from the window), as the sequencer's counts will be. The
+* both-off dwells are bounded so that VOUT keeps clear of 0 and 0.8 V down to 5 nF.
+.param t_snk     = 1.5u     ; SRC from the start
+.param t_off_src = 3.5u
+.param t_off     = 10.5u
+.param t_end     = 14.5u
+.param t_edge    = 100p     ; enable edges
+.param t_load    = 1n       ; load edges
+.param t_strobe  = 40n      ; strobe rises this long before each state ends
+.param t_high    = 10n
+
+.csparam vdd_c       = {vdd}
+.csparam t_snk_c     = {t_snk}
+.csparam t_off_src_c = {t_off_src}
+.csparam t_off_c     = {t_off}
+.csparam t_end_c     = {t_end}
+.csparam t_edge_c    = {t_edge}
+.csparam t_strobe_c  = {t_strobe}
+.csparam t_high_c    = {t_high}
+
+*---- Supply, sense and tester load ---------------------------------------------
+vsup  vin_src  0   {vdd}
+vfb   vout     fb  0
+vml   vout     vl  0
+
+* SRC sinks 1 mA, SNK sources 0.5 mA, OFF_SRC sources 0.1 mA, OFF sinks 0.5 mA
+iload vl  0  pwl(0 1m  {t_snk} 1m  {t_snk+t_load} -0.5m
++                {t_off_src} -0.5m  {t_off_src+t_load} -0.1m
++                {t_off} -0.1m  {t_off+t_load} 0.5m)
+
+.save v(vout) i(vml) v(clk_cmp) v(above_lo) v(below_hi)
+
+*---- Enables and strobes -------------------------------------------------------
+* top_bench.inc holds the enables and CLK_CMP as DC sources; they are given their
+* state waveforms here, through the same 50 ohm.
+.control
+let src_off  = t_snk_c + t_edge_c
+let snk_on   = t_snk_c + t_edge_c
+let snk_off  = t_off_src_c + t_edge_c
+alter @vsrcen[pwl] = [ 0 $&vdd_c  $&t_snk_c $&vdd_c  $&src_off 0 ]
+alter @vsnken[pwl] = [ 0 0  $&t_snk_c 0  $&snk_on $&vdd_c  $&t_off_src_c $&vdd_c  $&snk_off 0 ]
+
+let s1 = t_snk_c - t_strobe_c
+let s2 = t_off_src_c - t_strobe_c
+let s3 = t_off_c - t_strobe_c
+let s4 = t_end_c - t_strobe_c
+let s1r = s1 + t_edge_c
+let s2r = s2 + t_edge_c
+let s3r = s3 + t_edge_c
+let s4r = s4 + t_edge_c
+let s1f = s1 + t_high_c
+let s2f = s2 + t_high_c
+let s3f = s3 + t_high_c
+let s4f = s4 + t_high_c
+let s1e = s1f + t_edge_c
+let s2e = s2f + t_edge_c
+let s3e = s3f + t_edge_c
+let s4e = s4f + t_edge_c
+alter @vclkc[pwl] = [ 0 0  $&s1 0 $&s1r $&vdd_c $&s1f $&vdd_c $&s1e 0  $&s2 0 $&s2r $&vdd_c $&s2f $&vdd_c $&s2e 0  $&s3 0 $&s3r $&vdd_c $&s3f $&vdd_c $&s3e 0  $&s4 0 $&s4r $&vdd_c $&s4f $&vdd_c $&s4e 0 ]
+
+tran 0.5n $&t_end_c 0 2n
+wrdata modes.txt v(vout) i(vml) v(clk_cmp) v(above_lo) v(below_hi)
+.endc
+.end

@@ -71,3 +71,37 @@ signoff/cumreg.toml BENCH --corner C`, or a scratch deck where named).
    devices and the switching edges every 10 ns; reltol 1e-4 cost 2.4x for < 0.2 % change in blk_conv's
    figures. Fix: the default reltol (1e-3) with gear integration; the load bench's plateaus shortened to
    2.5 us each.
+
+## Corners, mismatch and the drawn core
+
+23. **Sink loop margin fell to 33 deg over mismatch** (loop_snk, ss_cold, 0.5 mA, 20 samples: 33.3-74.8 deg).
+   Cause: the sink's copy device was a minimum 0.15 x 0.13 um NMOS (sigma(VT) ~28 mV) running a 1:280
+   mirror, so its VT moved both the loop gain and the GN pole, which sat at 9-20 MHz. Fix: copies of 1 um
+   (MN, 1:90) and 0.5 um (MP, 1:120) at the pass devices' L, INV_N's pull-up raised to 40 uA with a
+   4u/0.5u input. The GN pole moves above 40 MHz and the worst sample is 65.5 deg.
+24. **Source reach 1.77 mA at ss, 85 C, 1.08 V** after the MP copy went from 1:150 to 1:100 (scratch DC
+   sweep of the core, 10 mV error). Cause: the same EA now drives less MP current. Fix: MP 60 um
+   (1:120): 2.12 mA there.
+25. **One sink loop sample had no crossover at 1.5 mA, ss_cold** (|T| never reached 1). Cause: the sink's
+   reach was 1.86 mA nominal at ss_cold, and that sample's copy offset left it under 1.5 mA, so the loop
+   was open. Fix: MN 90 um (1:90): 2.39 mA at ss_cold.
+26. **R_z saturated near 2 uA.** Cause: the triode NMOS R_z shared its gate drive with a 1 uA diode
+   replica, so the 0.7 V jump that the crossing analysis counted on could not happen. Fix: R_z is six
+   rppd segments (100 kohm); k = gm1 R_z is a ratio of two rppd resistors in the weakly inverted pair and
+   holds without a replica, and VBZ and its bias branch are gone.
+27. **Rejection 11.6 dB at the dead-zone centre** (psrr at VIN 1.202 V, tt). Cause: with neither pass
+   device conducting only Rout C_node filters the tone, 0.27 us. Fix: decap 8.4 nF at tt (C_node 9 nF),
+   15.3 dB at the same VIN; R_z raised from 69 to 100 kohm so that the stopped loops keep their
+   crossover.
+28. **The sweep decks stopped with 'load.txt: no such variable'.** Cause: ngspice reads `$load.txt` as
+   one variable name. Fix: `loop_{$load}.txt`.
+29. **cr_bias's rppd printed 'V(i1,c) voltage is greater than specified by vmax'** at ss_cold and in DC
+   sweeps. Cause: the kit's rppd leaves the r3_cmc model's vmax at its default of 9.9e9 V, so the warning
+   fires only on a Newton iterate far from any solution while the beta multiplier leaves its zero-current
+   state. The converged voltage across the resistor is 67 mV, and a .nodeset near the solution removes
+   the warning with the same result. No fix needed in the cell.
+30. **The load bench's pass-device probes stopped working on the drawn core.** Cause: the extracted
+   netlist is flat and renumbers its devices. A first repair read the core's own supply straps, but its
+   quiescent current moves by up to 50 uA between the source and sink states, so the overlap came out
+   near 50 uA. Fix: MP and MN have their own source pins (VINP, VSSP) on bars apart from the rings, and
+   cr_top straps each to its rail through 0.5 ohm; the load bench reads each pass current there.
