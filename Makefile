@@ -20,7 +20,7 @@ help:
 	@echo "make tables          redraw sizing/tables from ngspice sweeps"
 	@echo "make BENCH           one bench at CORNER=tt|ss_cold|ff_hot: $(BENCHES)"
 	@echo "make signoff         signoff run on both configurations"
-	@echo "make plots           the README's load plot from the last 'make main'"
+	@echo "make plots           the README's load plot from the last 'make main' (or RUN=folder)"
 	@echo "make curves          efficiency against load and input at tt (runs outside CI)"
 	@echo "make crossings       each block's shortest bench at the range crossings (outside CI)"
 	@echo "make ci              what CI runs"
@@ -60,9 +60,10 @@ signoff: deps layout
 	signoff run $(CONFIG)
 
 #---- Records outside CI --------------------------------------------------------
+RUN ?= build/signoff/cumreg.sim.load/spec/load/tt
 plots:
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
-	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/plots.py $(RUN) $(if $(LABEL),"$(LABEL)")
 
 curves: deps layout
 	signoff sim $(CONFIG) eff_load --corner tt --at vdd=1.08,1.2,1.32 --at iload=0.5e-3,1e-3,1.5e-3 \

@@ -1,35 +1,31 @@
-* blk_conv -- cr_conv block bench: open-circuit level, output resistance, efficiency, dead time, gate edges
-*
-* cr_conv from VIN = {vdd} through 1 ohm, CLK 50 MHz through 50 ohm (100 ps edges), CONV_EN low for 5 ns
-* then high (the counter starts from reset), EN0..EN3 tied high through 1 kohm.
-* VOUT is held by a bench source through 0.5 ohm: 0.55 V until 570 ns, then 0.50 V. Each level settles
-* 3 periods (240 ns) and is averaged over 4 whole 80 ns periods: window A 245-565 ns, window B 805-1125 ns.
-* I_out = (voc - V)/rout from the two windows; P_in = VIN * I_VIN is linear in I_out, so the efficiency at
-* 1 mA is interpolated between the two windows (window A is close to 1 mA at tt).
-* The flying capacitors start from .ic at the parked state (TOP at VOUT, BOT at VSS).
-* Figures: voc_v, rout_ohm, eff_conv_pct (1 mA), dead_ns (smallest P1-P2 non-overlap at VIN/2, both transitions),
-* edge_ns (slowest 10-90 % edge of P1, P1B, P2, P2B), skew_ns (largest P1/P1B or P2/P2B offset at VIN/2),
-* all four cells, first full period after 400 ns; iout_a_ma and iout_b_ma (the two windows' output currents).
-
+*-------------------------------------------------------------------------------
+* blk_conv.sp    cr_conv level, output resistance, efficiency and gate timing
+*-------------------------------------------------------------------------------
 .include cells/cr_conv.sp
 
-Vsup  sup   0  {vdd}
-Rin   sup   vin 1
-Vclk  ck0   0  pulse(0 {vdd} 2n 100p 100p 9.9n 20n)
-Rclk  ck0   clk 50
-Ven   en0   0  pwl(0 0 5n 0 5.1n {vdd})
-Ren   en0   conv_en 1k
-Vent  ent0  0  {vdd}
-Rent  ent0  ent 1k
-Vhold hold  0  pwl(0 0.55 570n 0.55 580n 0.50)
-Rhold vout  hold 0.5
-* measurement levels (not connected to the circuit)
-Vh50  v50   0  {vdd/2}
-Vh10  v10   0  {vdd*0.1}
-Vh90  v90   0  {vdd*0.9}
+*---- Supply, clock and enables -------------------------------------------------
+Vsup   sup   0        {vdd}
+Rin    sup   vin      1
+Vclk   ck0   0        pulse(0 {vdd} 2n 100p 100p 9.9n 20n)  ; 50 MHz, 100 ps edges
+Rclk   ck0   clk      50
+Ven    en0   0        pwl(0 0 5n 0 5.1n {vdd})              ; counter starts from reset
+Ren    en0   conv_en  1k
+Vent   ent0  0        {vdd}                                 ; EN0..EN3 high
+Rent   ent0  ent      1k
 
-xconv vin 0 vout clk conv_en ent ent ent ent cr_conv
+*---- Output held at 0.55 V, then 0.50 V ----------------------------------------
+Vhold  hold  0        pwl(0 0.55 570n 0.55 580n 0.50)
+Rhold  vout  hold     0.5
 
+*---- Crossing levels, not connected --------------------------------------------
+Vh50   v50   0        {vdd/2}
+Vh10   v10   0        {vdd*0.1}
+Vh90   v90   0        {vdd*0.9}
+
+*---- Converter -----------------------------------------------------------------
+xconv  vin  0  vout  clk  conv_en  ent  ent  ent  ent  cr_conv
+
+* flying capacitors start parked
 .ic v(xconv.xs0.TOP)=0.55 v(xconv.xs0.BOT)=0
 +   v(xconv.xs1.TOP)=0.55 v(xconv.xs1.BOT)=0
 +   v(xconv.xs2.TOP)=0.55 v(xconv.xs2.BOT)=0
@@ -41,16 +37,18 @@ xconv vin 0 vout clk conv_en ent ent ent ent cr_conv
 + v(xconv.p1_2) v(xconv.p1b_2) v(xconv.p2_2) v(xconv.p2b_2)
 + v(xconv.p1_3) v(xconv.p1b_3) v(xconv.p2_3) v(xconv.p2b_3)
 
+*---- Run and figures -----------------------------------------------------------
+* Each level settles for three periods (240 ns) and is averaged over four whole 80 ns periods.
 .tran 0.5n 1130n
 
 .control
 run
-* a measure that fails keeps its old value: each m_ starts at a sentinel and ok counts the good ones
+* A failed meas leaves its vector unchanged, so every m_ vector is set to a sentinel first.
 let ok = 0
 let nmeas = 0
 let iin = v(sup) - v(vin)
 let pin = v(vin)*iin
-* ---- window A (VOUT held at 0.55 V) and window B (0.50 V): 4 whole periods each
+* windows A (0.55 V) and B (0.50 V)
 let m_ia = -1
 let m_va = -1
 let m_pa = -1
@@ -67,7 +65,7 @@ let okdc = (m_va gt 0) and (m_vb gt 0) and (m_pa gt 0) and (m_pb gt 0) and (m_ib
 if okdc
   let rout = (m_va - m_vb)/(m_ib - m_ia)
   let voc = m_va + m_ia*rout
-* P_in is linear in I_out between the windows: interpolate to 1 mA
+* efficiency at 1 mA, P_in linear in I_out
   let kp = (m_pb - m_pa)/(m_ib - m_ia)
   let p1m = m_pa + kp*(1e-3 - m_ia)
   let v1m = voc - 1e-3*rout
@@ -82,7 +80,7 @@ if okdc
 else
   echo "blk_conv: window averages failed, no DC figures"
 end
-* ---- dead time and gate edges, every cell, first full period after 400 ns
+* dead time, every cell, first period after 400 ns
 let dead = 1
 let edge = 0
 let skew = 0
@@ -106,7 +104,7 @@ foreach k 0 1 2 3
       let dead = m_t4 - m_t3
     end
   end
-* skew of each complement against its true output at VIN/2, both edges
+* complement against true output at VIN/2
   let m_s1 = -1
   let m_s2 = -1
   let m_s3 = -1
@@ -127,7 +125,7 @@ foreach k 0 1 2 3
       end
     end
   end
-* 10-90 % edges of P1, P1B, P2, P2B
+* 10-90 % edges
   foreach nd p1_$k p1b_$k p2_$k p2b_$k
     let m_r1 = -1
     let m_r2 = -1

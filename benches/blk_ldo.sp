@@ -28,7 +28,7 @@ ILOAD VOUT 0 dc 0
 VHOLD VHOLD_S 0 0.55
 RHOLD VHOLD_S VOUT 1e12
 
-.save v(VOUT) v(FB) v(VIN_S) i(VIN_S)
+.save v(VOUT) v(FB) v(VIN_S) i(VIN_S) v(xldo.ea) v(xldo.gp) v(xldo.gn)
 
 .control
 * Supply value for re-enabling the enables (the deck's vdd parameter).
@@ -195,6 +195,8 @@ dc ILOAD 0 -8m -0.05m
 let e = 1000*(v(VOUT) - 0.55)
 let m_isnk = 1
 meas dc m_isnk when e=10 cross=1
+meas dc m_e_snk3 find e at=-3m
+echo "vout_snk_3ma_err_mv = $&m_e_snk3"
 if m_isnk lt 0
   let m_isnk_ma = -1000*m_isnk
   echo "isnk_max_ma = $&m_isnk_ma"
@@ -207,6 +209,8 @@ dc ILOAD 0 8m 0.05m
 let e = 1000*(v(VOUT) - 0.55)
 let m_isrc = -1
 meas dc m_isrc when e=-10 cross=1
+meas dc m_e_src2 find e at=2m
+echo "vout_src_2ma_err_mv = $&m_e_src2"
 if m_isrc gt 0
   let m_isrc_ma = 1000*m_isrc
   echo "isrc_max_ma = $&m_isrc_ma"
@@ -214,6 +218,21 @@ else
   echo "isrc_beyond_8ma = 1"
 end
 alter VSNK dc=$vddv
+* ---- inverter output poles at 0.25 mA: the -3 dB point of GP/EA and GN/EA
+alter ILOAD dc=0.25m
+ac dec 40 1k 1g
+let hdb = db(v(xldo.gp)/v(xldo.ea))
+let hdb3 = hdb[0] - 3
+meas ac m_fgp when hdb=hdb3 fall=1
+let m_fgp_mhz = m_fgp/1e6
+echo "gp_pole_mhz = $&m_fgp_mhz"
+alter ILOAD dc=-0.25m
+ac dec 40 1k 1g
+let hdb = db(v(xldo.gn)/v(xldo.ea))
+let hdb3 = hdb[0] - 3
+meas ac m_fgn when hdb=hdb3 fall=1
+let m_fgn_mhz = m_fgn/1e6
+echo "gn_pole_mhz = $&m_fgn_mhz"
 * ---- (4) quiescent: no load, both enables high, VOUT held at 0.55 V
 alter ILOAD dc=0
 alter RHOLD 1

@@ -1,42 +1,36 @@
-* blk_skinv -- cr_skinv DC sweep of EA with both enables high (R1), loaded by cr_pass on a 0.55 V output
-*
-* cr_bias supplies VBP. cr_skinv, cr_pass and cr_bias each have their own {vdd} supply through 1 ohm so
-* that the inverters' supply current and the pass currents are measured apart.
-* Definitions (the gates are diode-loaded by pass-device replicas, so their outputs do not swing
-* rail to rail; the thresholds are taken where it matters, at the pass devices):
-*   vm_p_v: EA at which MP reaches 10 uA; vm_n_v: EA at which MN falls to 10 uA; dead_mv = VM_P - VM_N.
-*   crowbar_ua: largest inverter supply current over the sweep where neither pass device carries more
-*     than 10 uA (current that drives nothing: the dead zone and the idle stage).
-*   isup_2ma_ua: inverter supply current with MP at 2 mA (active-stage drive plus idle-stage crowbar).
-*   a_inv: largest |dGP/dEA| and |dGN/dEA| while its pass device carries 0.25-2 mA (the loop's range);
-*   a_inv_edge: the same over the whole sweep (peaks at the conduction edge, where gm_pass -> 0).
-*   overlap_ua: largest min(I_MP, I_MN) over the sweep.
-
-* cr_skinv and cr_pass are sub-blocks of the leaf cr_ldo_core, so they are included here.
+*-------------------------------------------------------------------------------
+* blk_skinv.sp    cr_skinv transfer sweep into cr_pass at 0.55 V
+*-------------------------------------------------------------------------------
+* cr_skinv and cr_pass are sub-blocks of the leaf cr_ldo_core, so they must be included here.
 .include cells/cr_skinv.sp
 .include cells/cr_pass.sp
 
-VIN_S VIN_S 0 {vdd}
-RIN VIN_S VIN 1
-VINB_S VINB_S 0 {vdd}
-RINB VINB_S VINB 1
-VINP_S VINP_S 0 {vdd}
-RINP VINP_S VINP 1
-* Enables high (logic from {vdd} through 50 ohm), EA swept through 1 kohm.
-VEN_S VEN_S 0 {vdd}
-RSRC VEN_S SRC_EN 50
-RSNK VEN_S SNK_EN 50
-VEA_S VEA_S 0 0.5
-REA VEA_S EA 1k
+*---- Supplies, measured apart --------------------------------------------------
+VIN_S   VIN_S   0       {vdd}  ; inverters
+RIN     VIN_S   VIN     1
+VINB_S  VINB_S  0       {vdd}  ; cr_bias
+RINB    VINB_S  VINB    1
+VINP_S  VINP_S  0       {vdd}  ; pass devices
+RINP    VINP_S  VINP    1
 
-xbias VINB 0 VBP cr_bias
-xinv VIN 0 EA VBP SRC_EN SNK_EN GP GN cr_skinv
-* Output held at 0.55 V: I(VO) = I_MP - I_MN.
-VO VOUT 0 0.55
-xpass VINP 0 VINP 0 VOUT GP GN cr_pass
+*---- Enables high, EA swept ----------------------------------------------------
+VEN_S   VEN_S   0       {vdd}
+RSRC    VEN_S   SRC_EN  50
+RSNK    VEN_S   SNK_EN  50
+VEA_S   VEA_S   0       0.5
+REA     VEA_S   EA      1k
+
+*---- Bias, inverter pair and pass devices --------------------------------------
+xbias   VINB    0       VBP   cr_bias
+xinv    VIN     0       EA    VBP  SRC_EN  SNK_EN  GP  GN  cr_skinv
+VO      VOUT    0       0.55                                ; I(VO) = I_MP - I_MN
+xpass   VINP    0       VINP  0    VOUT    GP      GN  cr_pass
 
 .save v(EA) v(GP) v(GN) v(VIN_S) i(VIN_S) i(VINP_S) i(VO)
 
+*---- Sweep and figures ---------------------------------------------------------
+* The gates are diode-loaded and never swing rail to rail, so thresholds are read at 10 uA of
+* pass current.
 .control
 op
 let m_vdd = v(VIN_S)
@@ -64,7 +58,7 @@ let m_aedge = vecmax(ap)
 if vecmax(an) > m_aedge
   let m_aedge = vecmax(an)
 end
-* crowbar where neither pass device conducts more than 10 uA
+* crowbar, neither pass device above 10 uA
 let idle = (imp le 10u) and (imn le 10u)
 let m_crow = 1e6*vecmax(isup*idle)
 let m_i2 = -1

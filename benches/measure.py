@@ -1,3 +1,6 @@
+# -----------------------------------------------------------------------------
+# measure.py    Waveform measurements for the bench post scripts
+# -----------------------------------------------------------------------------
 """Waveform measurements of cumreg's benches: product code, tested in tests/test_measure.py.
 
 The decks write their waveforms with ngspice's `wrdata` (a time column before every vector). These
@@ -172,7 +175,7 @@ def loop_margin(freq, loop):
         raise MeasureError("loop gain needs increasing frequencies and one value each")
     mag = np.abs(T)
     ph = np.unwrap(np.angle(T))
-    # keep the low-frequency phase in (-360, 0]: a loop with negative feedback starts at or below 0 deg
+    # negative feedback starts at or below 0 deg, so keep the low-frequency phase in (-360, 0]
     ph = ph - 2 * math.pi * math.ceil(ph[0] / (2 * math.pi) - 1e-9) if ph[0] > 0 else ph
     for k in range(1, len(f)):
         if mag[k - 1] >= 1.0 > mag[k]:

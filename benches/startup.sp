@@ -4,6 +4,10 @@
 .param conv_en=0 src_en=1 snk_en=1
 .include benches/top_bench.inc
 
+* The clock starts once VIN is up, as from logic on the same rail; before then it would only
+* toggle the gate's input inverter, at four times the cost of the run.
+.param t_clk={tramp}
+
 *---- Stimulus ------------------------------------------------------------------
 vsup   vin_src  0    pwl(0 0 {tramp} {vdd})
 vfb    vout     fb   0
@@ -11,7 +15,7 @@ rload  vout     0    1.1k                               ; 0.5 mA at 0.55 V
 
 *---- Run -----------------------------------------------------------------------
 .save v(vout) v(vin)
-.tran 0.5n {tramp+6u} 0 2n uic
+.tran 0.5n {tramp+5u} 0 2n uic
 .control
 run
 wrdata startup.txt v(vout) v(vin)

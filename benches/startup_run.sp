@@ -16,7 +16,7 @@ rload vout     0   1.1k     ; 0.5 mA at 0.55 V, nothing unpowered
 * The step is held to 1 ns: at 2 ns the run stopped at VIN = 0.52 V with the
 * time step too small at node vin.
 .save v(vout) v(vin)
-.tran 0.5n {tramp+5u} 0 1n uic
+.tran 0.5n {tramp+4u} 0 1n uic
 .control
 run
 wrdata startup.txt v(vout) v(vin)

@@ -2,14 +2,15 @@
 * top_bench.inc    Common bench around cr_top
 *-------------------------------------------------------------------------------
 * The including deck gives the supply on vin_src, the load on vout, the FB connection, and
-* conv_en, src_en, snk_en (1 = on). CONV_EN rises at t_conv, so the counter leaves reset then.
+* conv_en, src_en, snk_en (1 = on). CONV_EN rises at t_conv, so the counter leaves reset then,
+* and the clock starts at t_clk.
 .include cells/cr_conv.sp
 .include cells/cr_top.sp
-.param t_conv=5n
+.param t_conv=5n t_clk=0
 
 *---- Supply, clock, reference, windows -----------------------------------------
 rvin   vin_src   vin      1                             ; supply wiring
-vclk   clk_src   0        pulse(0 {vdd} 0 100p 100p 9.9n 20n)  ; 50 MHz
+vclk   clk_src   0        pulse(0 {vdd} {t_clk} 100p 100p 9.9n 20n)  ; 50 MHz
 rclk   clk_src   clk      50
 vvref  vref_src  0        0.55
 rvref  vref_src  vref     1k

@@ -2,7 +2,7 @@
 # -----------------------------------------------------------------------------
 # plots.py    The README's load-step plot from a load run
 # -----------------------------------------------------------------------------
-"""python3 doc/plots.py [RUN_FOLDER]   (default: build/signoff/cumreg.sim.load/spec/load/tt)
+"""python3 doc/plots.py [RUN_FOLDER [LABEL]]   (default: build/signoff/cumreg.sim.load/spec/load/tt)
 
 The run folder is the one `make main` leaves; the plot goes to doc/load_tt.png and names its run.
 """
@@ -20,13 +20,14 @@ import measure as M  # noqa: E402
 
 def main():
     run = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/cumreg.sim.load/spec/load/tt"
+    label = sys.argv[2] if len(sys.argv) > 2 else run
     w = M.read_wrdata(os.path.join(run, "load.txt"), ["vout", "iload", "imp", "imn"])
     t = w["t"] * 1e6
     fig, (a1, a2) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2), dpi=100)
     a1.plot(t, w["vout"] * 1e3, lw=0.6, color="C0")
     a1.axhline(550, color="k", lw=0.5, ls=":")
     a1.set_ylabel("VOUT (mV)")
-    a1.set_title("cumreg load step, tt, 1.2 V, extracted LDO core (signoff sim load --corner tt)", fontsize=9)
+    a1.set_title(f"cumreg load step, tt, 1.2 V, extracted LDO core\n{label}", fontsize=8)
     a2.plot(t, w["iload"] * 1e3, lw=0.8, color="k", label="load")
     a2.plot(t, abs(w["imp"]) * 1e3, lw=0.8, color="C3", label="source MP")
     a2.plot(t, abs(w["imn"]) * 1e3, lw=0.8, color="C2", label="sink MN")

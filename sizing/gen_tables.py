@@ -1,21 +1,10 @@
 #!/usr/bin/env python3
-"""Draw the sizing tables of cumreg from ngspice sweeps of the kit's sg13_lv devices.
+# -----------------------------------------------------------------------------
+# gen_tables.py    Sizing tables from ngspice sweeps of sg13_lv devices
+# -----------------------------------------------------------------------------
+"""Draw the gm/ID, switch and inverter tables of every sizing corner.
 
-Writes, for each corner (tt, ss_cold, ff_hot, as the sign-off corners define them):
-  sizing/tables/gmid_nmos_<corner>.csv, gmid_pmos_<corner>.csv
-      l_um, vds_v, vgs_v, id_ua_per_um, gm_id_per_v, gds_id_per_v, gm_gds
-      (magnitudes; the PMOS is swept with source and bulk at 0 and negative gate and drain)
-  sizing/tables/switch_<corner>.csv
-      device (nmos, pmos, tg), vin_v, vs_v, ron_ohm_um: on-resistance times width at L = 0.13 um and 10 mV
-      across, gates fully driven from the rail vin_v (NMOS bulk at VSS, PMOS well at vin_v); a TG has
-      equal NMOS and PMOS widths and ron_ohm_um is for one device's width
-  sizing/tables/inverter_<corner>.csv
-      wn_um, wp_um, cload_ff, tphl_ps, tplh_ps, tfall_ps, trise_ps: an sg13_lv inverter at L = 0.13 um on
-      the corner's rail, driven by a 50 ps ramp; rise and fall are 10-90 %
-
-Every table says in its first line that this script made it. Run: python3 sizing/gen_tables.py [OUTPUT_FOLDER]
-(default sizing/tables; needs ngspice and PDK_ROOT). gm is the derivative of the drain current along the gate sweep, gds the
-difference of two drain biases 10 mV apart.
+python3 sizing/gen_tables.py [OUTPUT_FOLDER]   (default sizing/tables, needs ngspice and PDK_ROOT)
 """
 import os
 import subprocess
@@ -50,7 +39,7 @@ def header(corner):
 
 
 def run(deck, workdir):
-    """Run one ngspice deck in workdir; return the text of its log. Fails loudly."""
+    """Run one ngspice deck in workdir and return its log. Any error ends the script."""
     init = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
     with open(init) as f:
         text = f.read()
@@ -86,6 +75,7 @@ def read_wrdata(path, ncols):
 
 def gmid_table(corner, kind, workdir):
     lines, names = [], []
+    # PMOS with source and bulk at 0 and negative gate and drain, magnitudes kept
     sign = 1 if kind == "nmos" else -1
     for il, l in enumerate(LENGTHS_UM):
         for iv, vds in enumerate(VDS_V):
@@ -105,6 +95,7 @@ def gmid_table(corner, kind, workdir):
         l, vds = names[j][0], names[j][1]
         i0 = np.abs(cols[j])
         i1 = np.abs(cols[j + 1])
+        # gm along the gate sweep, gds from two drain biases DVDS apart
         gm = np.gradient(i0, vgs)
         gds = (i1 - i0) / DVDS
         for g in range(len(vgs)):
@@ -121,7 +112,7 @@ def switch_table(corner, workdir):
     vdd = CORNERS[corner][1]
     lines, names = [], []
     for i, vs in enumerate(SWITCH_VS):
-        # 10 mV across each switch, source at vs; gates fully on from the rail
+        # 10 mV across, source at vs, gate on from the rail (NMOS bulk at 0, PMOS well at vdd)
         lines += [f"vsn{i} sn{i} 0 {vs}", f"vdn{i} dn{i} sn{i} 0.01",
                   f"xn{i} dn{i} vdd sn{i} 0 sg13_lv_nmos w=1u l=0.13u",
                   f"vsp{i} sp{i} 0 {vs}", f"vdp{i} dp{i} sp{i} 0.01",
@@ -148,13 +139,14 @@ def switch_table(corner, workdir):
             rp = 0.01 / abs(vals[p])
             f.write(f"nmos,{vdd},{vs},{rn:.5g}\n")
             f.write(f"pmos,{vdd},{vs},{rp:.5g}\n")
-            # a TG of equal widths: the two in parallel, per device width
+            # TG of equal widths, the two in parallel, per device width
             f.write(f"tg,{vdd},{vs},{rn * rp / (rn + rp):.5g}\n")
 
 
 def inverter_table(corner, workdir):
     vdd = CORNERS[corner][1]
     rows = []
+    # 50 ps input ramp, rise and fall 10-90 %
     for wn, wp in INV_SIZES:
         lines, meas = [f"vdd vdd 0 {vdd}",
                        f"vin in 0 pulse(0 {vdd} 1n 50p 50p 2n 4n)"], []

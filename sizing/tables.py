@@ -1,9 +1,7 @@
-"""Reader of cumreg's sizing tables (sizing/tables/*.csv, made by sizing/gen_tables.py).
-
-load() reads one table and checks its stamp, header and numbers; gmid_point() interpolates a
-gm/ID table at a length, drain bias and gm/ID, giving the current density and gate bias that a
-device's comment cites. Every error raises TableError with the file's name.
-"""
+# -----------------------------------------------------------------------------
+# tables.py    Reader of the sizing tables
+# -----------------------------------------------------------------------------
+"""Read the tables made by sizing/gen_tables.py. Every error raises TableError with the file's name."""
 import csv
 import os
 
@@ -56,9 +54,9 @@ def load(path):
 
 
 def gmid_point(path, l_um, vds_v, gm_id):
-    """At length l_um and drain bias vds_v (both grid values of the table), the current density
-    (uA/um) and |VGS| (V) where gm/ID equals gm_id, interpolated along the gate sweep on the
-    side above the subthreshold peak (strong-inversion branch, where gm/ID falls with VGS)."""
+    """Current density (uA/um) and |VGS| (V) at gm/ID = gm_id on the strong-inversion branch.
+
+    l_um and vds_v must be grid values of the table."""
     cols, rows = load(path)
     need = ["l_um", "vds_v", "vgs_v", "id_ua_per_um", "gm_id_per_v"]
     for c in need:
@@ -76,7 +74,7 @@ def gmid_point(path, l_um, vds_v, gm_id):
         raise TableError(f"{path}: gm/ID = {gm_id} outside {g_dn[-1]:.3g}..{g_dn[0]:.3g} at L = {l_um} um")
     vgs = np.array([r[ix["vgs_v"]] for r in sel])[peak:]
     idw = np.array([r[ix["id_ua_per_um"]] for r in sel])[peak:]
-    # gm/ID falls monotonically on this branch: interpolate on its reversed order
+    # gm/ID falls with VGS here, so interpolate on the reversed order
     return float(np.interp(gm_id, g_dn[::-1], idw[::-1])), float(np.interp(gm_id, g_dn[::-1], vgs[::-1]))
 
 

@@ -1,4 +1,6 @@
-"""Waveform measurements: signals with known answers, worst-picking in both orders, bad input."""
+# -----------------------------------------------------------------------------
+# test_measure.py    Waveform measurements on signals with known answers
+# -----------------------------------------------------------------------------
 import math
 import os
 
@@ -15,7 +17,7 @@ def sine(f, amp, off=0.0, phase=0.0, t1=4e-6, n=40001):
 
 def test_average_of_a_ramp_on_uneven_steps():
     t = np.array([0, 1e-9, 1.5e-9, 4e-9, 10e-9])
-    v = 2.0 * t / 10e-9          # 0 -> 2 V: average 1 V over the whole, 0.5 V over the first half
+    v = 2.0 * t / 10e-9          # 0 to 2 V, averages 1 V and 0.5 V
     assert M.average(t, v, 0, 10e-9) == pytest.approx(1.0, rel=1e-12)
     assert M.average(t, v, 0, 5e-9) == pytest.approx(0.5, rel=1e-12)
 
@@ -36,7 +38,7 @@ def test_fourier_amplitude_and_sign():
     t, v = sine(1e6, 0.02, off=1.2)
     a = M.fourier(t, v, 1e6, 1e-6, 3e-6)
     assert abs(a) == pytest.approx(0.02, rel=1e-4)
-    # sin has phase -90 deg against the cosine reference; an inverted tone has +90 deg
+    # sine at -90 deg against the cosine reference, inverted at +90 deg
     assert np.angle(a, deg=True) == pytest.approx(-90, abs=0.1)
     t2, v2 = sine(1e6, -0.02, off=1.2)
     assert np.angle(M.fourier(t2, v2, 1e6, 1e-6, 3e-6), deg=True) == pytest.approx(90, abs=0.1)
@@ -50,9 +52,9 @@ def test_fourier_rejects_a_partial_period_window():
 
 def test_rejection_db_known_and_direction():
     t, vin = sine(1e6, 0.02, off=1.2)
-    _, vout = sine(1e6, 0.005, off=0.55, phase=1.0)     # a quarter of the input: +12.04 dB
+    _, vout = sine(1e6, 0.005, off=0.55, phase=1.0)     # a quarter of the input, +12.04 dB
     assert M.rejection_db(t, vin, vout, 1e6, 1e-6, 3e-6) == pytest.approx(20 * math.log10(4), abs=0.01)
-    # swapped: the output larger than the input is a gain, a negative rejection
+    # swapped, a gain reads as negative rejection
     assert M.rejection_db(t, vout, vin, 1e6, 1e-6, 3e-6) == pytest.approx(-20 * math.log10(4), abs=0.01)
 
 
@@ -76,7 +78,7 @@ def test_settled_start_finds_the_end_of_an_exponential():
     t = np.linspace(0, 4e-6, 40001)
     v = 0.55 - 0.05 * np.exp(-t / 0.3e-6)
     ts = M.settled_start(t, v, 0, 4e-6, 80e-9)
-    # per-period step of 50 mV e^(-t/tau) (80/300) falls below 0.5 mV at t ~ 1.0 us
+    # the per-period step, 50 mV e^(-t/tau) (80/300), falls below 0.5 mV near 1.0 us
     assert 0.7e-6 < ts < 1.3e-6
     with pytest.raises(M.MeasureError, match="not settled"):
         M.settled_start(t, v, 0, 0.5e-6, 80e-9)
@@ -150,10 +152,10 @@ def two_pole(f, a0, f1, f2):
 
 def test_loop_margin_known_two_pole():
     f = np.logspace(2, 9, 1401)
-    # integrator-like first pole at 1 kHz, A0 = 1e4 -> unity near 10 MHz; second pole at 10 MHz
+    # A0 = 1e4, poles at 1 kHz and 10 MHz
     T = two_pole(f, 1e4, 1e3, 10e6)
     fc, pm = M.loop_margin(f, T)
-    # exact: |T| = 1 where (f/1e3)*sqrt(1+(f/1e7)^2) = 1e4 -> f = 7.86 MHz; PM = 180 - 90 - atan(0.786) = 51.8
+    # |T| = 1 where (f/1e3)*sqrt(1+(f/1e7)^2) = 1e4, at 7.86 MHz, and PM = 180 - 90 - atan(0.786) = 51.8
     assert fc == pytest.approx(7.862e6, rel=2e-3)
     assert pm == pytest.approx(51.8, abs=0.3)
 
@@ -163,10 +165,10 @@ def test_loop_margin_two_integrators_and_zero():
     s = 1j * f
     T = (5e6 / s) ** 2 * (1 + s / 1e6)        # zero at 1 MHz, crossover above it
     fc, pm = M.loop_margin(f, T)
-    # |T| = 1: (5e6/f)^2 sqrt(1+(f/1e6)^2) = 1 -> f = 25.02 MHz; PM = atan(fc/1 MHz) ~ 87.8 deg
+    # |T| = 1 where (5e6/f)^2 sqrt(1+(f/1e6)^2) = 1, at 25.02 MHz, and PM = atan(fc/1 MHz) ~ 87.8 deg
     assert fc == pytest.approx(25.02e6, rel=2e-3)
     assert pm == pytest.approx(math.degrees(math.atan(fc / 1e6)), abs=0.3)
-    # a sign-inverted loop (positive feedback) has no margin
+    # sign-inverted loop, positive feedback
     _, pm_bad = M.loop_margin(f, -T)
     assert abs(pm_bad - pm) == pytest.approx(180, abs=0.5)
 

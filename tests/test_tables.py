@@ -1,4 +1,6 @@
-"""Sizing-table reader: known answers, and missing or garbled input that must fail."""
+# -----------------------------------------------------------------------------
+# test_tables.py    Sizing-table reader, known answers and bad tables
+# -----------------------------------------------------------------------------
 import os
 
 import pytest
@@ -18,8 +20,8 @@ def test_known_point_on_strong_inversion_branch():
 
 
 def test_interpolates_between_rows_and_ignores_the_weak_inversion_side():
-    # 25 lies between 30 (0.1 uA/um) and 20 (1.0 uA/um); the 25 of the weak-inversion row at
-    # 0.2 V must not be taken
+    # 25 lies between 30 (0.1 uA/um) and 20 (1.0 uA/um). The weak-inversion row at 0.2 V
+    # also reads 25 and must not be taken.
     idw, vgs = T.gmid_point(case("table_known.csv"), 0.5, 0.3, 25.0)
     assert idw == pytest.approx(0.55, rel=1e-9)
     assert vgs == pytest.approx(0.35, rel=1e-9)

@@ -1,0 +1,211 @@
+=============================
+cumreg design review findings
+=============================
+
+1 Scope
+=======
+
+The plan was reviewed before any circuit existed (R1 to R12), its rejection and undershoot budgets a second
+time (three cases), and the first transistor cut once it regulated at three corners (S1 to S4, items a to
+f). Each finding is listed below with the run that covers it. Unless a row says otherwise, figures come
+from ``signoff run signoff/cumreg.toml`` on the second cut, which simulates the drawn LDO core as its
+extracted netlist and every other block as its schematic. Block benches (blk_*) are run with ``signoff sim``
+and simulate the extracted core too; the crossing runs are ``make crossings`` (doc/runs.md). Corners are tt
+(1.2 V, 27 °C), ss_cold (1.08 V, −20 °C) and ff_hot (1.32 V, 85 °C), and three figures separated by slashes
+are in that order.
+
+2 Findings on the plan
+======================
+
+The first table holds the findings on the plan, each with its fix and its covering run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 7 26 36
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R1
+     - INV_N = NOR(EA, SNK_EN) holds GN low in normal use, so the sink never conducts and VOUT sits about
+       80 mV high at ff_hot and light load.
+     - high
+     - INV_N = NOR(EA, SNK_ENB), with SNK_ENB made inside cr_skinv.
+     - blk_skinv with SNK_EN high: GN follows EA, VM_N = 0.425 / 0.454 / 0.419 V. ldo_dc sink-only
+       regulates over 20 mismatch samples at every corner (worst −5.5 mV). pm_sink 65.5° to 74.2°.
+   * - R2
+     - With the converter stopped VOUT is a second integrator; a zero at the running output pole leaves
+       16° to 36° of phase margin, and a rail-gated triode R_z moves the zero fivefold.
+     - high
+     - Zero well below the lowest crossover; R_z now an rppd resistor, so k = gm1·R_z is a ratio of two
+       rppd resistors (doc/sizing.md, section 3).
+     - Zero at 0.26 to 0.39 MHz (hand figure from R_z and C_c at each corner's resistor and MIM section),
+       crossover 1.25 to 5.0 MHz (blk_ldo, corners and crossings).
+       pm_source 70.8° to 74.4°, pm_sink 65.5° to 74.2° at 0.5 and 1.5 mA. Mismatch rows at every corner
+       at 0.25, 0.5 and 1.5 mA: source worst 68.4°, sink worst 56.3° (ss_cold, 20 samples).
+   * - R3
+     - With k ≈ 0.2 the dead-zone crossing takes about 1 µs and the tt undershoot reaches 62 to 64 mV.
+     - medium
+     - Gain moved into the OTA (k ≈ 10 with a linear R_z), converter Rout ≈ 50 Ω and C_node 9 nF bound the
+       converter's own droop.
+     - load: undershoot 13.2 / 6.2 / 5.2 mV, crossing 225 ns at tt and 19 ns at ss_cold (the source already
+       conducts); at ff_hot the converter carries 1.5 mA alone. modes: state settling 192 to 687 ns, from
+       which the sequencer's counts will be set (the sequencer is open, signoff/pending).
+   * - R4
+     - The rejection budget used \|T\| and left out the source device's own VIN path: 9 to 11 dB.
+     - high
+     - Budget with \|1 + T\| and both paths; C_node raised for the case where no device conducts (S1).
+     - psrr 15.6 / 26.6 / 32.6 dB. \|1 + T(1 MHz)\| 5.0 to 14.6 dB with the converter stopped (blk_ldo).
+       dGP/dVIN (1.11) was measured on the first cut only and not repeated.
+   * - R5
+     - The psrr bench's drift rule can never be met while the tone runs, so no figure is printed.
+     - medium
+     - Settle with the tone off (two 2 µs averages agree), tone on, skip 1 µs, one 2 µs window.
+     - psrr and psrr_centre print psrr_db at every corner; post.py refuses a tone that does not start where
+       it is told (tests/test_post.py).
+   * - R6
+     - EA's rest level follows VTN while CMOS inverter thresholds follow VIN, so at ff_hot the source
+       threshold nears the OTA's ceiling.
+     - high
+     - Current-starved inverters whose thresholds follow VTN.
+     - blk_ldo at the four ends of VIN and process (extracted core): source at 2 mA within −2.0 to −3.5 mV;
+       sink at 3 mA within +2.8 to +3.8 mV where it reaches 3 mA (tt and both ff ends). At the ss ends it
+       reaches 2.39 and 2.77 mA against the 1.9 mA surplus the converter can push.
+   * - R7
+     - A transmission-gate mux starves the comparator's inputs at ss_cold: a good part 15 to 20 mV inside the
+       window reads outside.
+     - high
+     - Two StrongARMs, each wired to its own window pin, each gate behind its own RC.
+     - blk_tcmp, FB 10 mV inside each edge, strobed as the sequencer will: r7_ok = 1 at every corner and the
+       six crossings; decision 4.46 ns at ss_cold.
+   * - R8
+     - A NAND SR latch on a PMOS-input StrongARM loses the verdict on every reset, so PASS is never 1.
+     - high
+     - Each StrongARM output drives an inverter, and a NAND SR latch sits behind the two inverters (the
+       inverters sit high in reset, so the latch holds).
+     - blk_tcmp hold_ok = 1 at every corner and crossing; modes latches 11 11 10 01 at every corner. The
+       testmode row waits for the sequencer.
+   * - R9
+     - A long-L inverter at a few µA puts its output pole at 2 to 4 MHz, at crossover.
+     - high
+     - Low-gain stages diode-loaded by copies of the pass devices.
+     - GP pole 43.9 to 55.6 MHz, GN pole 29.6 to 32.6 MHz at 0.25 mA (blk_ldo, four ends). The GN pole
+       misses the 30 MHz budget by 0.4 MHz at ss, −20 °C, 1.32 V (signoff/pending). iq 55.5 µA at tt.
+   * - R10
+     - cr_top had no FB port, yet the loop benches break the loop at FB.
+     - medium
+     - FB is a port of cr_top and of the core.
+     - loop_src and loop_snk break the loop between VOUT and FB on cr_top unmodified.
+   * - R11
+     - A 50 µs ramp, a 20 µs iq run and a transistor sequencer would each exceed the run limit.
+     - medium
+     - Clock gated at the counter's input; iq from .ic over 2.5 µs; the sequencer by d_cosim (next step);
+       the start-up bench starts the clock once VIN is up.
+     - CI wall and CPU time are printed by .ci/run. A converter transient costs 40 to 60 s of one thread
+       per simulated µs, so the 4-minute target per transient and the CI budget stay open
+       (signoff/pending).
+   * - R12
+     - The efficiency budget left out the flying capacitors' plate losses.
+     - medium
+     - Plate parasitics in cr_sc_cell and the corner's MIM in every run.
+     - eff at 1.2 V: 65.6 / 67.0 / 57.7 %; the stretch row (60 % at tt) is met.
+   * - 2-1
+     - With the converter centred in the dead zone only Rout·C_node filters the tone.
+     - high
+     - Superseded by S1.
+     - psrr_centre (S1).
+   * - 2-2
+     - The worst step starts with 0.5 mA on the sink edge (about 1.166 V).
+     - medium
+     - k ≈ 10 and 9 nF of C_node.
+     - step at 1.166 V: undershoot 15.7 / 13.4 / 15.5 mV.
+   * - 2-3
+     - The test pattern passes a leaking sink and a BELOW_HI stuck at 1.
+     - medium
+     - OFF_SRC state (both off, 0.1 mA sourced, verdict 10) after SNK; WORD of 8 bits.
+     - modes latches 10 in OFF_SRC at every corner. The sequencer that runs it is open.
+
+3 Findings on the first cut
+===========================
+
+The second table holds the findings on the first transistor cut, with the smaller items a to f.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 7 26 36
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - S1
+     - At the VIN where the converter alone carries 1 mA neither pass device conducts: 11.6 dB at tt,
+       1.202 V, and OTA mismatch puts parts there at exactly 1.2 V.
+     - high
+     - C_node from 5.4 to 9.0 nF (decap 8.4 nF at tt). Cost: 0.27 mm² more gate area, decap leakage
+       2.5 µA at tt and 11.1 µA at ff_hot (from 1.4 and 6.4 µA); no change to overlap or to the
+       inverters' current.
+     - psrr_centre finds the centre at each corner from the converter's own VOC and Rout (VIN 1.2016 /
+       1.2001 / 1.2116 V) and gives 15.3 / 16.2 / 16.6 dB; project row psrr_centre at every corner.
+   * - S2
+     - The sink's copy device (0.15 × 0.13 µm, σ(VT) ≈ 28 mV) sets the loop gain and the GN pole: 33.3°
+       in the worst of 30 samples at ss_cold.
+     - high
+     - Copies of 1 µm (MN, 1:90) and 0.5 µm (MP, 1:120) at the pass devices' L, beside their pass
+       devices in the layout; INV_N's current 40 µA.
+     - Project rows pm_source_mismatch and pm_sink_mismatch, 20 samples at every corner, each sample at
+       0.25, 0.5 and 1.5 mA: worst 68.4° and 56.3°. Crossing ff, −20 °C, 1.32 V, cap wcs: sink reach
+       3.0 mA against 1.9 mA of surplus.
+   * - S3
+     - The triode R_z saturates near 2 µA, so the 0.7 V EA jump counted on does not exist.
+     - medium
+     - R_z is rppd and linear over the whole swing; the crossing analysis is rewritten in doc/sizing.md
+       (section 3).
+     - modes (converter stopped, SRC → SNK → OFF_SRC → OFF with the tester's loads): settling 192 to 422 ns
+       (SRC) and 566 to 687 ns (SNK); in the both-off states VOUT leaves the window by 10 mV after 2.97 to
+       3.65 µs (OFF_SRC) and 1.81 to 1.99 µs (OFF).
+   * - S4
+     - The offset bench measured hysteresis: strobes every 20 ns into 22 ns filters, FB through 1 kΩ, only
+       one comparator judged; at ff_hot 5 of 30 samples gave no figure.
+     - medium
+     - One strobe per settled level (≥ 11 τ) in a bisection kept in one sample, FB stiff, both comparators.
+       The history dependence (0.2 to 0.35 mV) came from the latch loading the StrongARM outputs and is
+       removed by the output inverters (R8).
+     - cmp_offset, 30 samples at every corner: σ 2.05 / 1.20 / 4.26 mV (LO) and 1.93 / 0.95 / 4.62 mV
+       (HI); every sample gave a figure. The 3 mV budget is missed at ff_hot (signoff/pending).
+   * - a
+     - At no load with the converter stopped the loop gain falls tenfold; VOUT might ring or limit-cycle.
+     - medium
+     - None needed.
+     - noload: VOUT peak-to-peak 0.010 / 0.054 / 0.001 mV over the last 2 µs after a 50 µA kick; at tt it
+       rings with a 4 µs period and decays 3.4 times each half-cycle; no corner limit-cycles.
+   * - b
+     - Power-up with the converter running was never simulated.
+     - medium
+     - None needed.
+     - startup_run (1 µs ramp, converter running from the start): 0.11 / 0.00 / 0.16 µs.
+   * - c
+     - In the both-off test states nothing holds VOUT.
+     - medium
+     - Each both-off dwell is bounded by the sequencer's count (doc/testmode.md).
+     - modes: VOUT stays within 0.34 to 0.63 V over dwells of twice the exit times.
+   * - d
+     - Efficiency off the 1.2 V, 1 mA point was unrecorded.
+     - low
+     - Recorded.
+     - eff_load at tt, VIN 1.08 / 1.2 / 1.32 V and 0.5 / 1.0 / 1.5 mA (doc/runs.md).
+   * - e
+     - The kit prints vmax warnings for cr_bias's rppd at ss_cold.
+     - low
+     - None needed: the model's vmax is its default of 9.9e9 V, so the warning marks a Newton iterate far
+       from any solution while the bias loop leaves its zero-current state (doc/notes.md, 29).
+     - A .nodeset near the solution removes the warning and gives the same operating point (67 mV across
+       the resistor), scratch run of the core.
+   * - f
+     - The plot script imports matplotlib, which nothing installed.
+     - low
+     - ``make plots`` installs it first.
+     - ``make plots``.

@@ -1,87 +1,100 @@
 # cumreg — a 0.55 V near-threshold supply on IHP SG13G2
 
-cumreg is a hybrid regulator IP for the always-on management and link-monitor logic of an optical-link
-transceiver. It takes the 1.2 V core rail (1.08–1.32 V, −20…85 °C) and holds 0.55 V ±25 mV at 0.5–1.5 mA. A
-four-phase 2:1 switched-capacitor converter carries the load; a resistorless push-pull LDO runs beside it, in
-parallel on VOUT, and trims the output: its error amplifier drives a PMOS source device and an NMOS sink
-device through two inverters with skewed thresholds, which leave a dead zone so that the two are never on
-together. A StrongARM window comparator gives a production test mode.
+cumreg supplies 0.55 V ±25 mV at 0.5 to 1.5 mA to the always-on management and link-monitor logic of an
+optical-link transceiver. It runs from the 1.2 V core rail (1.08 to 1.32 V) at −20 to 85 °C. A four-phase
+2:1 switched-capacitor converter carries the load, and a resistorless push-pull LDO in parallel on VOUT
+trims the output. The LDO's error amplifier drives a PMOS source device and an NMOS sink device through two
+inverters with skewed thresholds, which leave a dead zone so that the two never conduct together. Two
+StrongARM comparators on FB give a production test mode.
 
 ```
- VIN ──┬──────────────────────────────┬────────────────────────┬────────────┐
-       │ cr_conv (level)               │ cr_ldo_core (leaf)      │ cr_bias    │
- CLK ──┤ gate(CONV_EN) ► cr_johnson    │ FB ► OTA ─EA─┬─INV_P─GP─► MP (VIN→VOUT)
- 50MHz │ ─Q0/90/180/270► 4× cr_nov     │ VREF►  R_z+C_c│         │
-       │ ─P1,P1B,P2,P2B► 4× cr_sc_cell │              └─INV_N─GN─► MN (VOUT→VSS)
-       │        (Cfly 4×100 pF MIM)    │ SRC_EN: GP=VIN, SNK_EN: GN=VSS  VBP,VBZ ◄┘
- VOUT ─┴──────────┴───────────────────┴──── cr_decap (PMOS, ~4.8 nF) ── bench 200 pF + load
+ VIN ──┬──────────────────────────────┬──────────────────────────┬─────────────┐
+       │ cr_conv (level)               │ cr_ldo_core (drawn)       │ cr_bias     │
+ CLK ──┤ gate(CONV_EN) ► cr_johnson    │ FB ► OTA ─EA─┬─INV_P─GP─► MP (VINP→VOUT)
+ 50MHz │ ─Q0/90/180/270► 4× cr_nov     │ VREF►  R_z+C_c│          │
+       │ ─P1,P1B,P2,P2B► 4× cr_sc_cell │ (rppd, MIM)  └─INV_N─GN─► MN (VOUT→VSSP)
+       │        (Cfly 4×100 pF MIM)    │ SRC_EN: GP=VIN, SNK_EN: GN=VSS     VBP ◄──┘
+ VOUT ─┴──────────┴───────────────────┴──── cr_decap (PMOS, 8.4 nF) ── bench 200 pF + load
  FB ──► cr_tcmp: StrongARM (FB vs VWIN_LO) ► ABOVE_LO;  StrongARM (VWIN_HI vs FB) ► BELOW_HI
 ```
 
-This is the first transistor cut: every block is a hand-written SPICE subcircuit under cells/ (one block a
-file, the reason for each size beside the device), simulated as a schematic with junction areas and
-estimated wire loads. Nothing is drawn yet; the model, the test-mode sequencer and its flow come later and
-stand in signoff/pending.
+Every block is a hand-written SPICE subcircuit under cells/, one block a file, simulated with junction areas
+and estimated wire loads. The LDO core (OTA, inverter pair, pass devices) is drawn by layout/cr_ldo_core.py
+from the kit's PCells (108.8 × 59.2 µm), passes the kit's DRC and LVS, and every top-level bench simulates
+its extracted netlist. The test-mode sequencer, the model and the planted faults come next and stand in
+signoff/pending.
+
+![LDO core layout](doc/cr_ldo_core_layout.png)
 
 ## Results
 
-Every figure is from the schematic (first transistor cut, no layout), made by `signoff run
-signoff/cumreg.toml` as CI runs it (benches named in signoff/cumreg.toml; corners tt = 1.2 V 27 °C, ss_cold =
-ss 1.08 V −20 °C, ff_hot = ff 1.32 V 85 °C). Mismatch rows ran their samples at tt.
+The figures below come from one `signoff run signoff/cumreg.toml` of the second cut, in which the LDO core is
+its extracted layout and every other block its schematic (the comparator rows are schematic only: cr_tcmp
+is not drawn). The start-up rows come from `signoff sim signoff/cumreg.toml startup startup_run` after the
+start-up bench began its clock at the end of the ramp. Corners are tt (1.2 V, 27 °C), ss_cold (ss, 1.08 V,
+−20 °C) and ff_hot (ff, 1.32 V, 85 °C).
 
 | Row (bench.figure) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Output error, worst plateau 0.5/1.0/1.5 mA (load.vout_err_mv) | ±25 mV | −1.6 | −2.7 | +3.1 |
-| Regulation point, LDO alone, 20 mismatch samples (ldo_dc.vout_err_mv) | ±25 mV | worst 4.9 | | |
-| Ripple at 1 mA (load.ripple_mv) | ≤ 30 mV | 4.2 | 2.5 | 6.1 |
-| Undershoot, 0.5 → 1.5 mA in 1 ns (load.undershoot_mv) | ≤ 60 mV | 16.6 | 7.0 | 8.6 |
-| — at VIN 1.166 V, 0.5 mA on the sink edge (project row) | ≤ 60 mV | 18.7 | 16.4 | 20.8 |
-| Rejection, 20 mV at 1 MHz, 1 mA (psrr.psrr_db) | ≥ 12 dB | 12.3 | 25.3 | 26.0 |
-| — at VIN 1.21 V, VOUT centred in the dead zone (project row) | ≥ 12 dB | 14.5 | 22.7 | 13.4 |
-| Efficiency at 1 mA, VIN 1.2 V (eff.eff_pct) | ≥ 45 % (stretch 60 % at tt) | 67.8 | 69.2 | 60.7 |
-| Input current, no load, converter stopped (iq.iin_ua) | ≤ 80 µA at tt | 34.5 | | |
-| Test-comparator offset sigma, 30 samples (cmp_offset.offset_mv) | ≤ 6 mV | 2.28 | | |
-| Phase margin, source regulating, 0.5 and 1.5 mA (loop_src.pm_deg) | ≥ 45° | 71.7 | 74.6 | 70.6 |
-| Phase margin, sink regulating, 0.5 and 1.5 mA (loop_snk.pm_deg) | ≥ 45° | 67.8 | 65.4 | 69.1 |
-| Start-up, 1 µs and 50 µs ramps (startup.t_settle_us) | ≤ 20 µs | 0.19 | 0.00 | 0.24 |
+| Output error, worst of 0.5/1.0/1.5 mA (load.vout_err_mv) | ±25 mV | −2.0 | −3.4 | +2.6 |
+| Regulation point, LDO alone, 20 mismatch samples (ldo_dc.vout_err_mv) | ±25 mV | −5.1 … +3.3 | −5.5 … +2.9 | −4.9 … +3.9 |
+| Ripple at 1 mA (load.ripple_mv) | ≤ 30 mV | 3.6 | 3.0 | 3.8 |
+| Undershoot, 0.5 → 1.5 mA in 1 ns (load.undershoot_mv) | ≤ 60 mV | 13.2 | 6.2 | 5.2 |
+| — at VIN 1.166 V, 0.5 mA on the sink edge (step.undershoot_mv, project row) | ≤ 60 mV | 15.7 | 13.4 | 15.5 |
+| Rejection, 20 mV at 1 MHz, 1 mA (psrr.psrr_db) | ≥ 12 dB | 15.6 | 26.6 | 32.6 |
+| — at the VIN that centres VOUT in the dead zone (psrr_centre.psrr_db, project row) | ≥ 12 dB | 15.3 | 16.2 | 16.6 |
+| Efficiency at 1 mA, VIN 1.2 V (eff.eff_pct) | ≥ 45 % (stretch 60 % at tt) | 65.6 | 67.0 | 57.7 |
+| Input current, no load, converter stopped (iq.iin_ua) | ≤ 80 µA at tt | 55.5 | | |
+| Test-comparator offset σ, 30 samples, LO / HI (cmp_offset, schematic) | ≤ 6 mV | 2.05 / 1.93 | 1.20 / 0.95 | 4.26 / 4.62 |
+| Phase margin, source, 0.5 and 1.5 mA (loop_src.pm_deg) | ≥ 45° | 71.7 | 73.4 | 70.8 |
+| Phase margin, sink, 0.5 and 1.5 mA (loop_snk.pm_deg) | ≥ 45° | 65.8 | 68.3 | 65.5 |
+| — source, 0.25/0.5/1.5 mA, 20 mismatch samples (loop_src_sweep, project row) | ≥ 45° | 69.2 | 71.6 | 68.4 |
+| — sink, 0.25/0.5/1.5 mA, 20 mismatch samples (loop_snk_sweep, project row) | ≥ 45° | 57.4 | 56.3 | 60.2 |
+| Start-up, 1 µs and 50 µs ramps (startup.t_settle_us) | ≤ 20 µs | 0.36 | 0.00 | 0.46 |
+| — 1 µs ramp, converter running (startup_run.t_settle_us, project row) | ≤ 20 µs | 0.11 | 0.00 | 0.16 |
+| Test-mode states, verdicts 11 11 10 01 (modes.word_ok, project row) | 1 | 1 | 1 | 1 |
+| VOUT peak-to-peak at no load, converter stopped (noload.vout_pp_mv, project row) | ≤ 1 mV | 0.010 | 0.054 | 0.001 |
 | Model's ripple against the transistors (model.ripple_err_pct) | within 25 % | not built yet | | |
-| Test mode, sequencer, flow | pass, 0 failures, slack ≥ 0 | not built yet | | |
+| Test mode on transistors, sequencer bench, reset test, flow | pass, 0, 0, slack ≥ 0 | not built yet | | |
 
-Other figures of the same runs: the dead-zone crossing after the step (load.t_cross_ns) 185 ns at tt and 13 ns at
-ss_cold, where the source already conducts; at ff_hot the converter carries 1.5 mA alone and the source never
-conducts. The largest current both pass devices carry at once (load.overlap_ua): 0.01 µA at tt, 0 at ss_cold,
-0.84 µA at ff_hot. The design review and the run behind each of its findings: docs/review.md. What stays
-open: signoff/pending.
+The drawn core alone (`signoff run signoff/cr_ldo_core.toml`, its extracted netlist) regulates within
+−2.2 to +2.1 mV at 0.5 and 1.5 mA, source-only and sink-only, at the three corners, and that configuration
+ends SIGNOFF PASS. The dead-zone crossing after the load step (load.t_cross_ns) takes 225 ns at tt and 19 ns
+at ss_cold, where the source already conducts; at ff_hot the converter carries 1.5 mA alone. The largest
+current that both pass devices carry at once is 1.9 / 0.9 / 3.4 µA (load.overlap_ua). The design review and the run
+behind each finding are in doc/design_review.rst; what stays open is in signoff/pending.
 
-![load step at tt](docs/load_tt.png)
+![load step at tt](doc/load_tt.png)
 
-The load bench at tt (schematic; `make main`, plotted by `python3 docs/plots.py`): 0.5 → 1.5 → 1.0 mA. At
-0.5 mA the converter's surplus goes to the sink device, at 1.5 mA the source device supplies the deficit, and
-the two never conduct together.
+At 0.5 mA the converter's surplus goes to the sink device, at 1.5 mA the source device supplies the deficit,
+and at 1.0 mA the converter carries nearly all of it (load bench at tt, extracted core, `make plots`).
 
 ## Set-up and use
 
 The project needs `signoff`, the project's sign-off tool (installed on the machine; `signoff help`), ngspice
-45 with the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), Python 3 with numpy, and pytest. On a fresh
-machine two commands do all the set-up and the work:
+45 with the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), KLayout, Python 3 with numpy, and pytest.
+Two commands do the set-up and the main work on a fresh machine:
 
-    make main     # set-up, then the main job: the load bench on the whole regulator at tt
-    make test     # set-up, then the tests (pytest: sizing-table reader and waveform measurements)
+    make main     # set-up, the LDO core's layout, then the load bench on the whole regulator at tt
+    make test     # set-up, then the tests (pytest: tables, measurements, post scripts)
 
-Other targets: `make BENCH CORNER=tt|ss_cold|ff_hot` runs one bench at one corner (load eff psrr iq ldo_dc
-loop_src loop_snk startup cmp_offset, and the block benches blk_*); `make tables` redraws the sizing tables;
-`make signoff` runs `signoff run signoff/cumreg.toml` whole; `make ci` runs what CI runs (`.ci/run`).
+`make BENCH CORNER=tt|ss_cold|ff_hot` runs one bench at one corner, `make layout` builds the core's GDS,
+`make signoff` runs `signoff run` on both configurations, `make crossings` and `make curves` make the
+records outside CI, and `make ci` runs what CI runs (`.ci/run`).
 
-Only **SIGNOFF PASS**, the last line of `signoff run`, is signed off. SIGNOFF OPEN means that everything that
-failed is listed in signoff/pending, which CI prints; it is not a sign-off.
+Only **SIGNOFF PASS**, the last line of `signoff run`, is signed off. SIGNOFF OPEN means that everything
+that failed is listed in signoff/pending, which CI prints; it is not a sign-off.
 
 ## Layout of the project
 
-| folder | what |
+The folders hold what the table below says.
+
+| folder | contents |
 |---|---|
 | cells/ | one block a file: cr_sc_cell, cr_nov, cr_johnson, cr_conv (level), cr_bias, cr_ota, cr_skinv, cr_pass, cr_ldo_core, cr_tcmp, cr_decap, cr_top (level) |
-| benches/ | plain ngspice decks; top_bench.inc is the common bench around cr_top; measure.py and post.py are the waveform measurements |
+| layout/ | cr_ldo_core.py, the LDO core drawn from the kit's PCells |
+| benches/ | plain ngspice decks, the bench around cr_top (top_bench.inc), measure.py and post.py (the waveform measurements), psrr_centre.py (a command bench) |
 | sizing/ | gen_tables.py draws the gm/ID, switch and inverter tables (sizing/tables/, generated, committed); tables.py reads them |
-| signoff/ | cumreg.toml (cells, benches, the project's own rows), cumreg.limits.toml (the locked limits), pending |
+| signoff/ | cumreg.toml and cr_ldo_core.toml with their locked limits files, pending, and crossings/ (corners for runs outside CI) |
 | tests/ | pytest; cases/ holds the inputs the project wrote |
-| docs/ | sizing.md (hand calculations), review.md (design review R1–R12 and the second review), notes.md (design failures), runs.md (runs outside CI), testmode.md (the test sequence to build), plots.py and load_tt.png |
+| doc/ | sizing.md, design_review.rst, notes.md (design failures), runs.md (runs outside CI), testmode.md, plots.py and the PNGs |

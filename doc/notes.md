@@ -78,7 +78,9 @@ signoff/cumreg.toml BENCH --corner C`, or a scratch deck where named).
    Cause: the sink's copy device was a minimum 0.15 x 0.13 um NMOS (sigma(VT) ~28 mV) running a 1:280
    mirror, so its VT moved both the loop gain and the GN pole, which sat at 9-20 MHz. Fix: copies of 1 um
    (MN, 1:90) and 0.5 um (MP, 1:120) at the pass devices' L, INV_N's pull-up raised to 40 uA with a
-   4u/0.5u input. The GN pole moves above 40 MHz and the worst sample is 65.5 deg.
+   4u/0.5u input. The GN pole at 0.25 mA moves from 9-20 MHz to 30-33 MHz (blk_ldo, extracted core), and
+   the worst sample at 0.25-1.5 mA is 65.5 deg on the schematic and 56.3 deg on the extracted core
+   (pm_sink_mismatch, 20 samples at each corner).
 24. **Source reach 1.77 mA at ss, 85 C, 1.08 V** after the MP copy went from 1:150 to 1:100 (scratch DC
    sweep of the core, 10 mV error). Cause: the same EA now drives less MP current. Fix: MP 60 um
    (1:120): 2.12 mA there.
@@ -105,3 +107,34 @@ signoff/cumreg.toml BENCH --corner C`, or a scratch deck where named).
    quiescent current moves by up to 50 uA between the source and sink states, so the overlap came out
    near 50 uA. Fix: MP and MN have their own source pins (VINP, VSSP) on bars apart from the rings, and
    cr_top straps each to its rail through 0.5 ohm; the load bench reads each pass current there.
+31. **The comparator's verdict depended on the verdict it held by 0.2-0.35 mV** (cmp_offset run from above
+   and from below, ff_hot, seeds 1-3). Cause: the NOR latch hung on the StrongARM outputs, and its input
+   devices' drains sit at the held state, so the outputs saw a load that depended on it while deciding.
+   Fix: an inverter on each output (high in every reset) and a NAND SR latch behind them; both directions
+   now agree within one 0.04 mV step.
+32. **The offset bench measured hysteresis.** Cause: strobes every 20 ns into 22 ns input filters, FB
+   through 1 kohm, and a ramp that lagged the gates. Fix: one settled strobe per level (at least 11 tau) in
+   a bisection kept in one sample, FB from 1 ohm, both comparators judged.
+33. **'Timestep too small' at VIN on a decision close to a tie** (cmp_offset, tt samples 8 and 22, default
+   reltol). Fix: reltol 1e-4 in that deck; samples 8 and 10 give the same trip points at 1e-4 and 1e-5.
+34. **The first offset deck cost 17 s a sample.** Cause: a 0.2 ns ceiling on the time step. Fix: a 2 ns
+   ceiling, with the same trip points at 0.2, 2 and 5 ns, and `alter` on the level sources instead of a
+   reset.
+35. **The OFF_SRC dwell of the modes bench was too short** once C_node reached 9 nF: VOUT left the window
+   after 3.66 us of a 4 us dwell at ff_hot. Fix: OFF_SRC 7 us and OFF 4 us.
+36. **C_node read 7.1 nF from the OFF ramp at ss_cold.** Cause: the slope was fitted down to 0.34 V, where
+   the decap's capacitance falls. Fix: the slope is fitted only on the way out to the exit level (8.6 nF).
+37. **startup_run stopped with 'timestep too small' at VIN** (VIN 0.52 V, converter switching from the
+   start of the ramp, 2 ns step ceiling). Fix: a 1 ns ceiling.
+38. **The first layout failed LVS with open PNS columns.** Cause: the source and drain straps were cut at a
+   fixed x, so columns beyond it had vias but no Metal2. Fix: each strap spans all its via columns.
+39. **The first layout had five M1.b errors.** Cause: 0.4 um Metal1 pads of the via stacks on the gate pads
+   came 0.15 um from the last contact column. Fix: 0.3 um pads.
+40. **LVS refused the schematic's wire-load capacitors** (Cw_EA, Cw_GP, Cw_GN). Cause: the drawn core's
+   schematic must hold only what the layout holds. Fix: the estimates left cr_ldo_core; the extracted
+   netlist carries 25 / 16 / 27 fF on EA, GP and GN against the 5 / 6 / 6 fF estimated, and 32 fF on the
+   compensation node Z from the MIM's bottom plate. The sink's margin fell from 71.5-73.8 to 64.7-67.5 deg
+   (blk_ldo, schematic against extracted), mostly from Z and EA.
+41. **The 50 us start-up ramp at ff_hot did not finish in 20 minutes** in the whole sign-off run. Cause:
+   the bench's clock toggled the clock gate's input from t = 0, which set the time step over the whole
+   ramp. Fix: the clock starts once VIN has ramped, as from logic on the same rail.

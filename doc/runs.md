@@ -1,53 +1,118 @@
-# Runs made outside CI, with their figures
+# cumreg runs outside CI
 
-All on the schematic (no layout exists yet), ngspice 45, the kit's corner sections. Commands run from the
-project's root. "Scratch" marks a deck that is not in the project (a copy of a bench with one change, named).
+These runs are not part of CI. Each names its command, run from the project's root with ngspice 45 and the
+kit's corner sections. Every bench that holds the LDO core simulates its extracted layout; the other blocks
+are schematics. The folders named are under build/, which is not committed.
 
-## Block benches at the three corners (`signoff sim signoff/cumreg.toml BENCH --corner C`)
+## 1 Block benches at the three corners
+
+The block benches were run with `signoff sim signoff/cumreg.toml BENCH --corner C` (folders
+build/records/blocks_C and blk_ldo_C) and gave the figures in the table below. doc/sizing.md explains them.
 
 | bench | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| blk_conv | voc_v / rout_ohm | 0.5977 / 49.16 | 0.5410 / 54.07 | 0.6583 / 55.31 |
-| blk_conv | eff_conv_pct | 71.89 | 72.91 (extrapolated: 1 mA lies outside both windows at 1.08 V) | 69.86 |
-| blk_conv | dead_ns / edge_ns / skew_ns | 0.550 / 0.246 / 0.102 | 0.758 / 0.312 / 0.142 | 0.451 / 0.217 / 0.087 |
-| blk_bias | ibias_ua / vbp_v / vbz_v | 2.96 / 0.766 / 0.474 | 2.02 / 0.602 / 0.478 | 4.38 / 0.936 / 0.496 |
-| blk_bias | t_start_us (1 us ramp) | 1.21 | 1.94 | 1.17 |
-| blk_skinv | vm_p_v / vm_n_v / dead_mv | 0.511 / 0.408 / 103 | 0.524 / 0.435 / 89 | 0.527 / 0.402 / 124 |
-| blk_skinv | crowbar_ua / a_inv / overlap_ua | 24.5 / 6.7 / 0.010 | 16.6 / 8.0 / 0.0001 | 36.3 / 5.7 / 0.83 |
-| blk_ldo | vout_src_err_mv / vout_snk_err_mv | 1.38 / 1.18 | 1.46 / 0.72 | 1.56 / 1.89 |
-| blk_ldo | pm_src_deg (0.5, 1.5 mA) | 71.3, 73.0 | 72.6, 74.2 | 70.1, 71.9 |
-| blk_ldo | pm_snk_deg (0.5, 1.5 mA) | 66.9, 73.3 | 63.4, 73.8 | 68.3, 73.2 |
-| blk_ldo | iq_core_ua | 33.6 | 21.2 | 51.8 |
-| blk_tcmp | r7_ok / hold_ok / decision_ns | 1 / 1 / 1.58 | 1 / 1 / 4.68 | 1 / 1 / 1.21 |
-| blk_decap | cdec_nf / ileak_ua | 4.84 / 1.43 | 4.56 / 0.34 | 5.05 / 6.40 |
-| cmp_offset (--samples 0) | offset_mv / offset_hi_mv | −0.57 / −0.30 | −0.20 / −0.28 | −0.94 / −0.91 |
+| blk_conv | voc_v, rout_ohm | 0.5977 V, 49.24 Ω | 0.5410 V, 54.08 Ω | 0.6581 V, 55.21 Ω |
+| blk_conv | eff_conv_pct at 1 mA | 71.94 | 72.92 | 69.88 |
+| blk_conv | dead_ns, edge_ns, skew_ns | 0.560, 0.254, 0.103 | 0.772, 0.323, 0.144 | 0.458, 0.223, 0.088 |
+| blk_bias | ibias_ua, t_start_us | 1.97, 1.18 | 1.34, 1.96 | 2.92, 1.16 |
+| blk_skinv | vm_p_v, vm_n_v, dead_mv | 0.511, 0.425, 86.0 | 0.524, 0.454, 70.3 | 0.526, 0.419, 106.6 |
+| blk_skinv | crowbar_ua, a_inv, overlap_ua | 46.3, 6.6, 0.015 | 30.7, 5.7, 0.0001 | 70.1, 7.2, 1.09 |
+| blk_ldo | error source-only 1 mA, sink-only 0.5 mA | 1.55, 0.92 mV | 1.66, 0.53 mV | 1.71, 1.54 mV |
+| blk_ldo | pm_src_deg, pm_snk_deg (worst of 0.5, 1.5 mA) | 71.4, 65.4 | 72.5, 67.5 | 70.5, 64.7 |
+| blk_ldo | GP pole, GN pole at 0.25 mA | 47.3, 30.1 MHz | 55.6, 30.5 MHz | 43.9, 32.6 MHz |
+| blk_ldo | sink reach, source reach (10 mV) | 3.46, 4.89 mA | 2.39, 3.51 mA | 4.51, 4.71 mA |
+| blk_ldo | iq_core_ua | 54.4 | 34.6 | 84.5 |
+| blk_tcmp | r7_ok, hold_ok, decision_ns | 1, 1, 1.52 | 1, 1, 4.46 | 1, 1, 1.22 |
+| blk_decap | cdec_nf, ileak_ua | 8.39, 2.49 | 7.92, 0.60 | 8.76, 11.1 |
 
-## Mismatch outside CI (scratch: the cmp_offset deck with the kit's *_mismatch sections, seeds 1..30)
+## 2 Crossings of the ranges
 
-| corner | offset_mv sigma / offset_hi_mv sigma | samples with a figure |
-|---|---|---|
-| tt | 2.28 / 1.75 mV | 30 of 30 |
-| ss_cold | 1.29 / 0.87 mV | 30 of 30 |
-| ff_hot | 5.1 / 4.3 mV | 25 of 30 (the fine pass missed the edge in 5: the verdict depends on the strobe history by a few mV at 1.32 V) |
+`make crossings` runs each block's shortest bench at six more corners, defined in
+signoff/crossings/cumreg_crossings.toml: ss, −20 °C, 1.32 V (res and cap wcs); ff, 85 °C, 1.08 V (bcs);
+ff, −20 °C, 1.32 V with res and cap wcs, where the sink must take the converter's largest surplus; ss,
+85 °C, 1.08 V (typical passives); and tt with res and cap wcs and with bcs. Every block works at every
+crossing, and no row's limit is approached, as the table below shows.
 
-signoff's own mismatch run of the row is at the typical corner (30 of 30, sigma 2.28 mV). The ff_hot result
-is an open finding of the comparator (docs/review.md, R7).
+| bench | figure | ss −20 °C 1.32 V | ff 85 °C 1.08 V | ff −20 °C 1.32 V wcs | ss 85 °C 1.08 V | tt wcs | tt bcs |
+|---|---|---|---|---|---|---|---|
+| blk_conv | voc_v, rout_ohm | 0.657, 44.7 | 0.538, 54.7 | 0.658, 44.8 | 0.538, 50.6 | 0.598, 44.8 | 0.598, 54.7 |
+| blk_conv | eff_conv_pct, dead_ns | 71.6, 0.51 | 71.5, 0.61 | 70.9, 0.39 | 73.2, 0.86 | 72.5, 0.56 | 71.2, 0.56 |
+| blk_bias | ibias_ua, t_start_us | 1.49, 1.89 | 2.71, 1.23 | 1.58, 1.19 | 2.23, 1.29 | 1.76, 1.32 | 2.24, 1.05 |
+| blk_skinv | vm_p_v, vm_n_v | 0.527, 0.465 | 0.521, 0.403 | 0.426, 0.380 | 0.600, 0.462 | 0.495, 0.416 | 0.530, 0.435 |
+| blk_skinv | overlap_ua | 0.0001 | 0.87 | 0.015 | 0.018 | 0.015 | 0.015 |
+| blk_ldo | errors source-only, sink-only (mV) | 1.28, 0.56 | 2.12, 1.54 | 1.16, 0.59 | 2.41, 1.29 | 1.54, 0.87 | 1.57, 1.00 |
+| blk_ldo | pm_src_deg, pm_snk_deg | 71.5, 64.7 | 70.7, 66.1 | 70.9, 63.8 | 71.5, 67.3 | 72.1, 65.5 | 70.5, 65.3 |
+| blk_ldo | sink reach, source reach (mA) | 2.77, 6.48 | 4.07, 3.15 | 3.01, > 8 | 3.57, 2.25 | 3.17, 4.97 | 3.81, 4.79 |
+| blk_tcmp | r7_ok, hold_ok, decision_ns | 1, 1, 1.29 | 1, 1, 1.81 | 1, 1, 1.00 | 1, 1, 3.03 | 1, 1, 1.52 | 1, 1, 1.52 |
+| blk_decap | cdec_nf, ileak_ua | 7.92, 0.60 | 8.76, 11.1 | 8.98, 5.71 | 7.85, 0.96 | 8.39, 2.49 | 8.39, 2.49 |
 
-## Four ends of R6 (scratch: blk_ldo with `--at vdd=1.08` and `--at vdd=1.32` at ss_cold and ff_hot)
+At ff, −20 °C, 1.32 V with wcs passives the converter pushes (0.658 V − 0.55 V)/44.8 Ω = 2.41 mA, so the
+sink must take 1.91 mA at a 0.5 mA load; it reaches 3.0 mA. At ss, 85 °C, 1.08 V the source must carry
+1.5 mA plus the converter's back-flow, (0.55 V − 0.538 V)/50.6 Ω = 0.24 mA; it reaches 2.25 mA.
 
-- Source side, 2 mA, all four ends: EA 0.63-0.66 V, where A0 is 34.6-37.9 dB (>= 32 dB), error <= 3 mV.
-- Sink side, ss at both ends: A0 37 dB at 2 mA.
-- Sink side, ff, 1.08 V, 2 mA: A0 28 dB, error +4.1 mV; ff, 1.32 V, 3 mA: A0 19 dB, error +10.2 mV (EA near the
-  OTA's floor). Below the 32 dB of the budget: open (docs/review.md, R6).
+## 3 Efficiency against load and input
 
-## Other scratch runs
+`make curves` (`signoff sim signoff/cumreg.toml eff_load --corner tt` at three inputs and three loads,
+folder build/records/curves) gave the efficiencies in the table below, at tt. Only the 1 mA, 1.2 V point is
+a row of the specification.
 
-- Weakest load point, 0.25 mA (blk_ldo with the load changed): source PM 69-71 deg, fc 2.52-3.36 MHz; sink PM
-  52.4-65 deg, fc 4.5-5.8 MHz over the three corners.
-- dGP/dVIN with EA held where MP carries 0.25 mA, tt (blk_skinv with all supplies swept 1.19-1.21 V): 1.11.
-- Converter gate drive, tt (blk_conv on a split supply): 86 uW for the counter and four drivers; stopped with
-  the clock running: 0.24 uW. Parked leakage of VOUT: 28 nA tt, 1.5 uA ff_hot.
-- blk_conv at reltol 1e-4 against 1e-3 (tt): Rout 49.16 / 49.24 ohm, efficiency 71.89 / 71.94 %, dead time
-  0.550 / 0.560 ns; 111 s against 47 s of wall time (two runs side by side).
-- Startup with a 50 us ramp, tt (`signoff sim ... startup --corner tt --at tramp=50e-6`): t_settle_us = 0,
-  10.5 min of wall time on one thread.
+| load | VIN 1.08 V | VIN 1.2 V | VIN 1.32 V |
+|---|---|---|---|
+| 0.5 mA | 31.8 % | 35.3 % | 16.6 % |
+| 1.0 mA | 39.0 % | 65.6 % | 33.0 % |
+| 1.5 mA | 42.2 % | 56.8 % | 49.4 % |
+
+Away from the point where the converter alone carries the load, the LDO spends the difference. At 1.08 V
+the converter's open-circuit level is below 0.55 V, so the source carries the whole load and the converter
+pumps back into VIN. At 1.32 V the converter pushes about 2.2 mA into VOUT and the sink burns all but the
+load, which is why 0.5 mA at 1.32 V gives 16.6 %. At 1.2 V and 0.5 mA the sink takes the converter's 0.45 mA
+of surplus (the load plot in the README shows it).
+
+## 4 Scratch runs behind design choices
+
+- Rejection at the dead-zone centre before the S1 repair was 11.6 dB (first cut, VIN 1.202 V, tt). With
+  C_node at 9 nF `signoff sim signoff/cumreg.toml psrr --corner tt --at vdd=1.202` gave 15.26 dB (the core
+  still a schematic then).
+- A scratch DC sweep of cr_bias and the core's schematic (5.2 nF on VOUT, 10 mV error) gave the reach that set the pass
+  devices: with MP 50 µm at 1:100 the source reached 1.77 mA at ss, 85 °C, 1.08 V, and with MN 70 µm at
+  1:70 the sink reached 1.86 mA at ss_cold. MP 60 µm and MN 90 µm give the figures of section 1.
+- The eff deck at tt with a 1, 2 and 4 ns ceiling on the time step gave 65.56, 66.11 and 66.42 % in 533,
+  479 and 404 s: the input current's spikes are under-resolved at the larger steps, so the 1 ns ceiling
+  stays.
+- 16 µs of the start-up bench at tt took 124 s with the clock toggling from t = 0 and 28 s with it held low
+  (CONV_EN low in both). The bench therefore starts the clock once VIN has ramped.
+- The loop sweep deck's operating point with and without a .nodeset on VOUT and the bias nodes took 7.8
+  and 10.9 s, so the decks carry no .nodeset.
+
+## 5 Cost of each bench in CI
+
+The table below gives each bench's share of one whole `signoff run signoff/cumreg.toml` on 8 cores,
+from its run folders' file times (eight runs side by side, one thread each). Running eight at once
+roughly doubles each run's time against a run alone.
+
+| bench | runs | simulated | longest run | sum of runs |
+|---|---|---|---|---|
+| psrr_centre | 3 | 3.2 µs of cr_conv, then 9 µs | 18.6 min | 54 min |
+| psrr | 3 | 9 µs | 16.0 min | 47 min |
+| load | 3 | 7.5 µs | 13.1 min | 38 min |
+| step | 3 | 3.6 µs | 10.0 min | 28 min |
+| loop_src_sweep | 60 | 3 operating points and AC | 0.9 min | 26 min |
+| eff | 4 | 3 µs | 5.6 min | 21 min |
+| cmp_offset | 90 | an 11-step bisection | 0.3 min | 20 min |
+| startup | 6 | 6 µs and 55 µs | 4.7 min | 20 min |
+| startup_run | 3 | 5 µs | 6.6 min | 19 min |
+| modes | 3 | 14.5 µs, converter stopped | 5.6 min | 16 min |
+| noload | 3 | 8 µs, converter stopped | 6.5 min | 14 min |
+| loop_snk_sweep | 60 | 3 operating points and AC | 0.6 min | 14 min |
+| ldo_dc | 60 | 2 operating points | 0.6 min | 14 min |
+| iq | 1 | 2.5 µs, converter stopped | 1.2 min | 1 min |
+| loop_src | 6 | operating point and AC | 0.2 min | 1 min |
+| loop_snk | 6 | operating point and AC | 0.1 min | 1 min |
+| all | 314 | | | 332 min |
+
+The start-up rows come from a later `signoff sim signoff/cumreg.toml startup startup_run`, after the
+start-up bench began its clock at the end of the ramp; in the whole run before that change the 50 µs ramp
+at ff_hot had not finished after 20 minutes. The sum of all runs is about 330 minutes, so CI on 8 cores takes
+about 45 minutes and counts over 300 CPU-minutes, against the 30 minutes and about 200 CPU-minutes it aims
+at (signoff/pending). A run alone takes about half its time here, so a 2-core machine would need about
+90 minutes.
