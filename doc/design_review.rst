@@ -209,3 +209,17 @@ The second table holds the findings on the first transistor cut, with the smalle
      - low
      - ``make plots`` installs it first.
      - ``make plots``.
+
+4 Changes to the plan in the second cut
+=======================================
+
+The repairs above change the plan in the ways listed below. They have been checked by the runs named in
+the tables, but they have not yet had a review of their own by reviewers outside the work.
+
+- R_z is an rppd resistor, so cr_bias no longer makes VBZ and cr_ldo_core and cr_bias lose that port.
+- The pass devices' sources have their own pins, VINP and VSSP, on bars apart from the core's rings; cr_top
+  straps each to its rail through 0.5 Ω, across which the benches read the pass currents.
+- C_node is 9 nF (decap 8.4 nF at tt) instead of about 2.6 nF in the first budget.
+- The copy devices run at 1:120 (MP) and 1:90 (MN), and INV_N's source carries 40 µA, so the core's
+  quiescent current is about 54 µA at tt against the first budget's 50 µA for the whole regulator.
+- The test comparator's latches hang off an inverter on each StrongARM output and are NAND SR latches.

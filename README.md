@@ -28,11 +28,10 @@ signoff/pending.
 
 ## Results
 
-The figures below come from one `signoff run signoff/cumreg.toml` of the second cut, in which the LDO core is
-its extracted layout and every other block its schematic (the comparator rows are schematic only: cr_tcmp
-is not drawn). The start-up rows come from `signoff sim signoff/cumreg.toml startup startup_run` after the
-start-up bench began its clock at the end of the ramp. Corners are tt (1.2 V, 27 °C), ss_cold (ss, 1.08 V,
-−20 °C) and ff_hot (ff, 1.32 V, 85 °C).
+The figures below come from the `signoff run signoff/cumreg.toml` of `.ci/run` on a clean clone of the
+second cut, in which the LDO core is its extracted layout and every other block its schematic (the
+comparator rows are schematic only: cr_tcmp is not drawn). Corners are tt (1.2 V, 27 °C), ss_cold (ss,
+1.08 V, −20 °C) and ff_hot (ff, 1.32 V, 85 °C).
 
 | Row (bench.figure) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|

@@ -86,33 +86,31 @@ of surplus (the load plot in the README shows it).
 
 ## 5 Cost of each bench in CI
 
-The table below gives each bench's share of one whole `signoff run signoff/cumreg.toml` on 8 cores,
-from its run folders' file times (eight runs side by side, one thread each). Running eight at once
-roughly doubles each run's time against a run alone.
+The table below gives each bench's share of the whole `signoff run signoff/cumreg.toml` in `.ci/run` on a
+clean clone with 8 cores, from its run folders' file times (eight runs side by side, one thread each).
+Running eight at once roughly doubles each run's time against a run alone.
 
 | bench | runs | simulated | longest run | sum of runs |
 |---|---|---|---|---|
-| psrr_centre | 3 | 3.2 µs of cr_conv, then 9 µs | 18.6 min | 54 min |
-| psrr | 3 | 9 µs | 16.0 min | 47 min |
-| load | 3 | 7.5 µs | 13.1 min | 38 min |
-| step | 3 | 3.6 µs | 10.0 min | 28 min |
-| loop_src_sweep | 60 | 3 operating points and AC | 0.9 min | 26 min |
-| eff | 4 | 3 µs | 5.6 min | 21 min |
-| cmp_offset | 90 | an 11-step bisection | 0.3 min | 20 min |
-| startup | 6 | 6 µs and 55 µs | 4.7 min | 20 min |
-| startup_run | 3 | 5 µs | 6.6 min | 19 min |
-| modes | 3 | 14.5 µs, converter stopped | 5.6 min | 16 min |
-| noload | 3 | 8 µs, converter stopped | 6.5 min | 14 min |
-| loop_snk_sweep | 60 | 3 operating points and AC | 0.6 min | 14 min |
-| ldo_dc | 60 | 2 operating points | 0.6 min | 14 min |
-| iq | 1 | 2.5 µs, converter stopped | 1.2 min | 1 min |
-| loop_src | 6 | operating point and AC | 0.2 min | 1 min |
-| loop_snk | 6 | operating point and AC | 0.1 min | 1 min |
-| all | 314 | | | 332 min |
+| psrr_centre | 3 | 3.2 µs of cr_conv, then 9 µs | 17.3 min | 51 min |
+| psrr | 3 | 9 µs | 14.3 min | 40 min |
+| load | 3 | 7.5 µs | 11.6 min | 33 min |
+| startup_run | 3 | 5 µs | 8.0 min | 23 min |
+| loop_src_sweep | 60 | 3 operating points and AC | 0.7 min | 19 min |
+| step | 3 | 3.6 µs | 6.2 min | 19 min |
+| startup | 6 | 6 µs and 55 µs | 4.6 min | 18 min |
+| eff | 4 | 3 µs | 5.0 min | 18 min |
+| cmp_offset | 90 | an 11-step bisection | 0.2 min | 16 min |
+| modes | 3 | 14.5 µs, converter stopped | 4.5 min | 13 min |
+| loop_snk_sweep | 60 | 3 operating points and AC | 0.5 min | 12 min |
+| ldo_dc | 60 | 2 operating points | 0.5 min | 11 min |
+| noload | 3 | 8 µs, converter stopped | 3.2 min | 9 min |
+| iq | 1 | 2.5 µs, converter stopped | 1.0 min | 1 min |
+| loop_src | 6 | operating point and AC | 0.1 min | 1 min |
+| loop_snk | 6 | operating point and AC | 0.1 min | 0 min |
+| all | 314 | | | 285 min |
 
-The start-up rows come from a later `signoff sim signoff/cumreg.toml startup startup_run`, after the
-start-up bench began its clock at the end of the ramp; in the whole run before that change the 50 µs ramp
-at ff_hot had not finished after 20 minutes. The sum of all runs is about 330 minutes, so CI on 8 cores takes
-about 45 minutes and counts over 300 CPU-minutes, against the 30 minutes and about 200 CPU-minutes it aims
-at (signoff/pending). A run alone takes about half its time here, so a 2-core machine would need about
-90 minutes.
+That CI run took 2179 s of wall time and 286 CPU-minutes in all (as .ci/run prints them), against the
+30 minutes and about 200 CPU-minutes it aims at (signoff/pending). A run alone takes about half its time
+here, so a 2-core machine should need about 80 to 90 minutes. Before the start-up bench began its clock at
+the end of the ramp, the 50 µs ramp at ff_hot had not finished in 20 minutes.
