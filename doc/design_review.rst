@@ -145,7 +145,7 @@ The second table holds the findings on the first transistor cut, with the smalle
      - At the VIN where the converter alone carries 1 mA neither pass device conducts: 11.6 dB at tt,
        1.202 V, and OTA mismatch puts parts there at exactly 1.2 V.
      - high
-     - C_node from 5.4 to 9.0 nF (decap 8.4 nF at tt). Cost: 0.27 mm² more gate area, decap leakage
+     - C_node from 5.4 to 9.0 nF (decap 8.4 nF at tt). Cost: 0.32 mm² more gate area, decap leakage
        2.5 µA at tt and 11.1 µA at ff_hot (from 1.4 and 6.4 µA); no change to overlap or to the
        inverters' current.
      - psrr_centre finds the centre at each corner from the converter's own VOC and Rout (VIN 1.2016 /

@@ -172,7 +172,7 @@ tone is the passive figure 2·|1 + jω·Rout·C_node|. It reaches 15 dB when ω�
 C_node ≥ 8.5 nF at Rout = 49 Ω. The decap is therefore 8.4 nF at tt (simulated, blk_decap), C_node 9.0 nF.
 It is a PMOS gate capacitor (gate on VSS) because its gate leakage at ff_hot is a third of an NMOS's, with
 L = 2 µm so that its channel RC stays near 0.3 ns (a hand estimate; the quasi-static model does not show
-it). The cost is 0.75 mm² of gate, 0.27 mm² more than at 4.8 nF, and 11 µA of leakage at ff_hot.
+it). The cost is 0.75 mm² of gate, 0.32 mm² more than at 4.8 nF, and 11 µA of leakage at ff_hot.
 
 ## 3 Compensation and the dead-zone crossing
 
