@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
-"""Post scripts of cumreg's top-level benches: read the waveforms a deck wrote with `wrdata` in
-$SIGNOFF_DIR (or the folder given with --dir) and print its figures as "name = number".
+# -----------------------------------------------------------------------------
+# post.py    Figures of the top-level benches from their waveforms
+# -----------------------------------------------------------------------------
+"""Post scripts of cumreg's top-level benches (python3 benches/post.py WHAT [--dir DIR]).
 
-    python3 benches/post.py load|ldo_dc|eff|psrr|iq|loop|startup|modes|noload|thevenin [--dir DIR]
-
-Each figure comes from benches/measure.py; a figure that cannot be measured is not printed, and
-the script exits non-zero with the reason.
+A figure that cannot be measured is not printed, and the script exits non-zero with the reason.
 """
 import argparse
 import os

@@ -1,4 +1,6 @@
-"""The load bench's post script on a waveform with known figures, and with no source crossing."""
+# -----------------------------------------------------------------------------
+# test_post.py    Post scripts on waveforms with known figures
+# -----------------------------------------------------------------------------
 import math
 import subprocess
 import sys
