@@ -185,3 +185,32 @@ def loop_margin(freq, loop):
             p = ph[k - 1] + x * (ph[k] - ph[k - 1])
             return 10 ** lf, 180.0 + math.degrees(p)
     raise MeasureError("|T| never falls through 1 in the swept range")
+
+
+def read_figures(path):
+    """Read a post script's log of 'name = number' lines; return {name: value}.
+
+    Every non-empty line must be one figure, and no name may repeat.
+    """
+    try:
+        with open(path) as f:
+            lines = [line.strip() for line in f if line.strip()]
+    except OSError as e:
+        raise MeasureError(f"cannot read figures file {path}: {e}") from None
+    if not lines:
+        raise MeasureError(f"{path}: no figures")
+    figures = {}
+    for line in lines:
+        name, sep, value = (part.strip() for part in line.partition("="))
+        if not sep or not name or " " in name:
+            raise MeasureError(f"{path}: not a figure line: {line!r}")
+        try:
+            number = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}: {name} is not a number: {value!r}") from None
+        if not math.isfinite(number):
+            raise MeasureError(f"{path}: {name} is not finite")
+        if name in figures:
+            raise MeasureError(f"{path}: {name} appears twice")
+        figures[name] = number
+    return figures

@@ -134,10 +134,30 @@ def psrr(d, t_on, f_tone=1e6, skip=1e-6, window=2e-6, drift=0.5e-3):
     print(f"psrr_db = {M.rejection_db(t, w['vin'], v, f_tone, t0, t0 + window):.3f}")
 
 
-def iq(d, window=2e-6):
-    w = M.read_wrdata(os.path.join(d, "iq.txt"), ["iin"])
-    t = w["t"]
-    print(f"iin_ua = {M.average(t, w['iin'], float(t[-1]) - window, float(t[-1])) * 1e6:.3f}")
+def iq(d, window=2e-6, settle=1e-6, drift=0.25e-3, no_load=0.1e-6):
+    """Input current averaged over the last window, which must start `settle` after the sequencer
+    is in END (DONE high, from the start or from its rise), keep DONE high and the tester's load
+    off, and hold VOUT within `drift` from its first to its last tenth: 0.25 mV on ~9 nF over
+    2 us is 1 uA of charging current."""
+    w = M.read_wrdata(os.path.join(d, "iq.txt"), ["iin", "vout", "done", "iload"])
+    t, v, done = w["t"], w["vout"], w["done"]
+    high = float(np.max(done))
+    if high < 0.5:
+        raise M.MeasureError(f"DONE never rises (peak {high:.3f} V): the sequencer is not in END")
+    t_done = float(t[0]) if done[0] >= 0.5 * high else M.first_crossing(t, done, 0.5 * high, float(t[0]))
+    t1 = float(t[-1])
+    t0 = t1 - window
+    if t0 < t_done + settle:
+        raise M.MeasureError(f"the window starts {(t0 - t_done) * 1e9:.0f} ns after DONE, "
+                             f"less than {settle * 1e9:.0f} ns")
+    if np.min(done[t >= t_done]) < 0.5 * high:
+        raise M.MeasureError("DONE falls after it rose: the sequencer left END")
+    if np.max(np.abs(w["iload"][t >= t0])) > no_load:
+        raise M.MeasureError("the tester loads VOUT inside the window")
+    moved = M.average(t, v, t1 - window / 10, t1) - M.average(t, v, t0, t0 + window / 10)
+    if abs(moved) >= drift:
+        raise M.MeasureError(f"VOUT moves {moved * 1e3:.3f} mV across the window")
+    print(f"iin_ua = {M.average(t, w['iin'], t0, t1) * 1e6:.3f}")
 
 
 def loop(d):
@@ -283,6 +303,84 @@ def modes(d):
     print(f"word_ok = {int(word == [bits for _, bits in MODES])}")
 
 
+# ---- Production test on cr_ip (benches/testmode.sp) ----------------------------
+
+TESTMODE = ["vout", "test_en", "done", "pass"] + [f"word_{k}" for k in range(7, -1, -1)] + \
+           ["conv_en", "src_en", "snk_en", "clk_cmp", "state_2", "state_1", "state_0"]
+TEST_STATES = ["src", "snk", "off_src", "off"]
+READ_MARGIN = 10e-9     # outputs are read this long before TEST_EN falls and before the run ends
+VOUT_SPAN = 2 * PERIOD  # VOUT is averaged over this before TEST_EN falls and at the end of the run
+
+
+def logic(t, v, t_read, vdd, name):
+    """A digital pin read as 0 or 1 at t_read; between 20 % and 80 % of VDD it is neither."""
+    level = float(np.interp(t_read, t, v)) / vdd
+    if level > 0.8:
+        return 1
+    if level < 0.2:
+        return 0
+    raise M.MeasureError(f"{name} reads {level * 100:.0f} % of VDD at {t_read:.4g} s")
+
+
+def testmode(d):
+    """The sequencer's own PASS and WORD after DONE, the strobes it gave, and normal mode once
+    TEST_EN falls: CONV_EN, SRC_EN and SNK_EN high, the strobe low, the result kept. VOUT is
+    averaged over two converter periods before TEST_EN falls (LDO alone) and at the end of the
+    run (converter running again)."""
+    w = M.read_wrdata(os.path.join(d, "testmode.txt"), TESTMODE)
+    t = w["t"]
+    vdd = float(np.max(w["test_en"]))
+    if vdd < 0.5:
+        raise M.MeasureError(f"TEST_EN never rises (peak {vdd:.3f} V)")
+    half = 0.5 * vdd
+    t_test = M.first_crossing(t, w["test_en"], half, float(t[0]), rising=True)
+    try:
+        t_done = M.first_crossing(t, w["done"], half, t_test, rising=True)
+    except M.MeasureError:
+        raise M.MeasureError("DONE never rises after TEST_EN") from None
+    try:
+        t_release = M.first_crossing(t, w["test_en"], half, t_done, rising=False)
+    except M.MeasureError:
+        raise M.MeasureError("TEST_EN does not fall after DONE") from None
+    t_read = t_release - READ_MARGIN
+    if t_read <= t_done:
+        raise M.MeasureError("TEST_EN falls too soon after DONE to read the result")
+
+    result = {n: logic(t, w[n], t_read, vdd, n) for n in ["done", "pass"] + TESTMODE[4:12]}
+    word = sum(result[f"word_{k}"] << k for k in range(8))
+    ended = {n: logic(t, w[n], t_read, vdd, n) for n in ("conv_en", "src_en", "snk_en", "clk_cmp")}
+    if ended != {"conv_en": 0, "src_en": 1, "snk_en": 1, "clk_cmp": 0}:
+        raise M.MeasureError(f"not parked in END when DONE is read: {ended}")
+    strobe = w["clk_cmp"]
+    n_strobes = int(np.sum((strobe[:-1] < half) & (strobe[1:] >= half) & (t[1:] > t_test) & (t[1:] <= t_done)))
+
+    try:
+        t_restore = M.first_crossing(t, w["conv_en"], half, t_release, rising=True)
+    except M.MeasureError:
+        raise M.MeasureError("CONV_EN does not rise after TEST_EN falls") from None
+    t_last = float(t[-1]) - READ_MARGIN
+    if t_last <= t_restore:
+        raise M.MeasureError("the run ends before normal mode can be read")
+    normal = {n: logic(t, w[n], t_last, vdd, n) for n in ("conv_en", "src_en", "snk_en", "clk_cmp")}
+    kept = {n: logic(t, w[n], t_last, vdd, n) for n in result}
+    if t_release - VOUT_SPAN < t_done or float(t[-1]) - VOUT_SPAN < t_restore:
+        raise M.MeasureError("END or normal mode is shorter than the VOUT average")
+    vout_release = M.average(t, w["vout"], t_release - VOUT_SPAN, t_release)
+    vout_end = M.average(t, w["vout"], float(t[-1]) - VOUT_SPAN, float(t[-1]))
+
+    print(f"pass = {result['pass']}")
+    print(f"word = {word}")
+    for k, name in enumerate(TEST_STATES):
+        print(f"word_{name} = {(word >> (6 - 2 * k)) & 3}")
+    print(f"done_us = {(t_done - t_test) * 1e6:.4f}")
+    print(f"strobes = {n_strobes}")
+    print(f"restore_ns = {(t_restore - t_release) * 1e9:.3f}")
+    print(f"normal_mode = {int(normal == {'conv_en': 1, 'src_en': 1, 'snk_en': 1, 'clk_cmp': 0})}")
+    print(f"result_kept = {int(kept == result)}")
+    print(f"vout_release_v = {vout_release:.4f}")
+    print(f"vout_end_v = {vout_end:.4f}")
+
+
 # ---- Output at no load after a kick (benches/noload.sp) ------------------------
 
 def crossings(v, level, hysteresis):
@@ -314,6 +412,33 @@ def noload(d, window=2e-6, hysteresis=20e-6):
     print(f"vout_pp_mv = {M.ripple_pp(t, v, t_end - window, t_end) * 1e3:.4f}")
     print(f"vout_pp_prior_mv = {M.ripple_pp(t, v, t_end - 2 * window, t_end - window) * 1e3:.4f}")
     print(f"crossings = {crossings(v[t >= kick[-1][0]], rest, hysteresis)}")
+
+
+# ---- Switching ripple at the end of a run (ripple_phases.sp, model.py) ---------
+
+def switching_ripple(t, v, t_end, periods=4):
+    """Peak-to-peak of v over the last whole periods before t_end, less the drift that the
+    per-period averages show (a straight line through them), in a run that has settled by then.
+    Returns (ripple, plain peak-to-peak over the same window, window start)."""
+    t0 = t_end - periods * PERIOD
+    if M.settled_start(t, v, float(t[0]), t_end, PERIOD) > t0:
+        raise M.MeasureError(f"not settled before the last {periods} periods")
+    # a line through the period averages: a fit to the samples would tilt with the sawtooth
+    centres = t0 + (np.arange(periods) + 0.5) * PERIOD
+    drift = np.polyfit(centres - t0, M.period_averages(t, v, t0, t_end, PERIOD), 1)[0]
+    flat = v - drift * (t - t0)
+    return M.ripple_pp(t, flat, t0, t_end), M.ripple_pp(t, v, t0, t_end), t0
+
+
+def ripple(d):
+    w = M.read_wrdata(os.path.join(d, "ripple.txt"), ["vout", "iload", "vin", "iin", "imp", "imn"])
+    t = w["t"]
+    rip, plain, t0 = switching_ripple(t, w["vout"], float(t[-1]))
+    print(f"ripple_mv = {rip * 1e3:.4f}")
+    print(f"ripple_pp_mv = {plain * 1e3:.4f}")
+    print(f"vout_v = {M.average(t, w['vout'], t0, float(t[-1])):.5f}")
+    print(f"isrc_ma = {M.average(t, w['imp'], t0, float(t[-1])) * 1e3:.4f}")
+    print(f"isnk_ma = {M.average(t, w['imn'], t0, float(t[-1])) * 1e3:.4f}")
 
 
 # ---- Thevenin source of the converter alone (benches/psrr_centre.py) ------------
@@ -352,7 +477,8 @@ def centre_vin(vdd, voc, rout, iload=1e-3):
 def main():
     p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     p.add_argument("what", choices=["load", "ldo_dc", "eff", "psrr", "iq", "loop", "startup",
-                                    "modes", "noload", "thevenin", "loops", "step"])
+                                    "modes", "noload", "thevenin", "loops", "step", "testmode",
+                                    "ripple"])
     p.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     p.add_argument("--t-on", type=float, default=None, help="psrr: when the tone starts (s)")
     p.add_argument("--vdd", type=float, default=None, help="thevenin: the run's input, for vin_centre_v (V)")

@@ -7,7 +7,8 @@ cumreg design review findings
 
 The plan was reviewed before any circuit existed (R1 to R12), its rejection and undershoot budgets a second
 time (three cases), and the first transistor cut once it regulated at three corners (S1 to S4, items a to
-f). Each finding is listed below with the run that covers it. Unless a row says otherwise, figures come
+f), and the changed plan with the test mode once more (C1 to C8). Each finding is listed below with the
+run that covers it. Unless a row says otherwise, figures come
 from ``signoff run signoff/cumreg.toml`` on the second cut, which simulates the drawn LDO core as its
 extracted netlist and every other block as its schematic. Block benches (blk_*) are run with ``signoff sim``
 and simulate the extracted core too; the crossing runs are ``make crossings`` (doc/runs.md). Corners are tt
@@ -85,14 +86,15 @@ The first table holds the findings on the plan, each with its fix and its coveri
      - high
      - Each StrongARM output drives an inverter, and a NAND SR latch sits behind the two inverters (the
        inverters sit high in reset, so the latch holds).
-     - blk_tcmp hold_ok = 1 at every corner and crossing; modes latches 11 11 10 01 at every corner. The
-       testmode row waits for the sequencer.
+     - blk_tcmp hold_ok = 1 at every corner and crossing; modes and testmode (sequencer co-simulated)
+       latch 11 11 10 01 at every corner.
    * - R9
      - A long-L inverter at a few µA puts its output pole at 2 to 4 MHz, at crossover.
      - high
      - Low-gain stages diode-loaded by copies of the pass devices.
      - GP pole 43.9 to 55.6 MHz, GN pole 29.6 to 32.6 MHz at 0.25 mA (blk_ldo, four ends). The GN pole
-       misses the 30 MHz budget by 0.4 MHz at ss, −20 °C, 1.32 V (signoff/pending). iq 55.5 µA at tt.
+       misses the 30 MHz budget by 0.4 MHz at ss, −20 °C, 1.32 V (signoff/pending). iq 61.1 µA at tt on
+       cr_ip (55.5 µA on cr_top).
    * - R10
      - cr_top had no FB port, yet the loop benches break the loop at FB.
      - medium
@@ -101,11 +103,12 @@ The first table holds the findings on the plan, each with its fix and its coveri
    * - R11
      - A 50 µs ramp, a 20 µs iq run and a transistor sequencer would each exceed the run limit.
      - medium
-     - Clock gated at the counter's input; iq from .ic over 2.5 µs; the sequencer by d_cosim (next step);
-       the start-up bench starts the clock once VIN is up.
+     - Clock gated at the counter's input; iq from .ic over a 2 µs window; the sequencer by d_cosim in
+       testmode and as kit-cell transistors only in iq, which starts in END by .ic; the start-up bench
+       starts the clock once VIN is up.
      - CI wall and CPU time are printed by .ci/run. A converter transient costs 40 to 60 s of one thread
-       per simulated µs, so the 4-minute target per transient and the CI budget stay open
-       (signoff/pending).
+       per simulated µs, testmode 9 to 10 minutes a corner and iq 17 minutes, so the 4-minute target
+       per transient and the CI budget stay open (signoff/pending).
    * - R12
      - The efficiency budget left out the flying capacitors' plate losses.
      - medium
@@ -214,7 +217,7 @@ The second table holds the findings on the first transistor cut, with the smalle
 =======================================
 
 The repairs above change the plan in the ways listed below. They have been checked by the runs named in
-the tables, but they have not yet had a review of their own by reviewers outside the work.
+the tables, and section 5 holds their review.
 
 - R_z is an rppd resistor, so cr_bias no longer makes VBZ and cr_ldo_core and cr_bias lose that port.
 - The pass devices' sources have their own pins, VINP and VSSP, on bars apart from the core's rings; cr_top
@@ -223,3 +226,90 @@ the tables, but they have not yet had a review of their own by reviewers outside
 - The copy devices run at 1:120 (MP) and 1:90 (MN), and INV_N's source carries 40 µA, so the core's
   quiescent current is about 54 µA at tt against the first budget's 50 µA for the whole regulator.
 - The test comparator's latches hang off an inverter on each StrongARM output and are NAND SR latches.
+
+5 Findings on the changed plan
+==============================
+
+The changes of section 4, the test mode as built (doc/testmode.md) and the plan for the test mode on
+transistors and the quiescent row were reviewed once more, from the specification, the first plan and a
+list of the changes only. The third table holds that review's findings. The cases it worked and found
+sound are the both-off excursions at the planned counts (0.40 to 0.63 V at every corner), the leak
+thresholds of OFF_SRC and OFF (about 0.07 and 0.09 mA), a good part's word and the dead-sink and stuck-at
+words at every corner, the strobe and latch timing against a 4.5 ns decision, TEST_EN falling at every
+point of the sequence, reset in a test and a second test, the quiescent sum (62 to 66 µA), the passive
+rejection at the dead-zone centre (15.4 / 15.8 / 16.6 dB), start-up into 9 nF and the sink's reach
+against the largest surplus.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 7 26 36
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - C1
+     - Every verdict assumes that the tester's current is the only load on VOUT. With the always-on
+       domain drawing 0.5 mA in test, OFF_SRC at ff_hot ends at 0.23 V, so a good part reads
+       11 11 01 01 and fails; SNK's 0.5 mA is cancelled, so a dead sink passes.
+     - high
+     - A condition of use: during TEST_EN the domain is held off VOUT or draws less than 20 µA
+       (datasheet section 6, doc/testmode.md section 1). OFF_SRC at ff_hot rises by 85 µA into
+       9.4 nF, so about 35 µA is the most that still gives a good part's word.
+     - testmode carries a 20 µA sink for the quiet domain in every state, at every corner.
+   * - C2
+     - The tester's load must follow STATE. A load that lags by more than about 0.5 µs leaves VOUT
+       below the window at the SNK strobe (0.51 µs at ff_hot), and a bench with 1 ns edges cannot
+       show it.
+     - medium
+     - The tester must switch within 100 ns of a change of STATE (datasheet section 6).
+     - testmode applies each load 100 ns after STATE changes, at every corner.
+   * - C3
+     - The comparator's offset σ at ff_hot is 4.3 / 4.6 mV against its 3 mV budget. With the plan's
+       accuracy budget (11 mV systematic, 6 mV OTA 3σ) and a 3σ offset of 13.8 mV, SRC and SNK would
+       need 26 mV of a 25 mV half window.
+     - medium
+     - None in the circuit: the locked row (σ ≤ 6 mV) holds, and the LDO's measured regulation point
+       is within −5.5 to +3.9 mV over 20 mismatch samples at every corner, so the window keeps
+       25 − 5.5 − 13.8 = 5.7 mV. The budget stays unmet in signoff/pending (cmp_offset_ff_hot).
+     - cmp_offset_corners and cmp_offset_hi (30 samples, three corners); vout_error_mismatch_corners
+       (ldo_dc, 20 samples, three corners).
+   * - C4
+     - The sequencer bench's regulator model had no memory from state to state, so two of its faulty
+       parts gave words that the circuit would not: a 0.4 mA sink leak reads 11 11 01 01 (not
+       11 11 11 01) and a dead source 01 01 11 01 (not 01 11 10 01).
+     - low
+     - The model integrates the tester's current into 9 nF and lets each enabled device pull only
+       towards 0.55 V, so each state starts where the last one ended.
+     - seq_bench: the two parts give the corrected words and PASS = 0; failures = 0.
+   * - C5
+     - "PASS set when WORD = 11 11 10 01" read literally compares a WORD whose OFF pair is not stored
+       yet, so a good part would fail.
+     - low
+     - The document now says that PASS compares the six stored bits with the OFF pair taken on the
+       same edge, as the RTL does.
+     - seq_bench's good part (PASS = 1) and testmode (pass = 1 at every corner).
+   * - C6
+     - An iq run with the clock held still measures a state that the product never sits in, and
+       leaves out the gated clock; each 1 mV of VOUT drift over the 2 µs window adds 4.5 µA.
+     - low
+     - The iq run starts with the sequencer's flip-flops set to END (converter stopped, both devices
+       enabled, clock gated) and the clock running; post.py iq refuses a window across which VOUT
+       moves.
+     - iq on cr_ip with the sequencer as kit-cell transistors: 61.1 µA at tt, VOUT moves 0.10 mV
+       over the window.
+   * - C7
+     - OFF's count was set from an exit time measured after a 7 µs OFF_SRC; after the sequencer's
+       7.3 µs OFF_SRC, OFF needs 2.04 µs at ss_cold, so twice that is 4.08 µs against 4.0 µs.
+     - low
+     - OFF waits 205 cycles (4.1 µs).
+     - seq_bench checks the 205-cycle dwell; testmode's OFF verdict 01 at every corner.
+   * - C8
+     - 8.4 nF of gate at about 11.6 fF/µm² needs over 0.72 mm², not the area under the 0.27 mm² MIM
+       array that the first plan gave the decap.
+     - low
+     - Restated: cr_decap is 0.75 mm² of PMOS gate, more than the flying capacitors' 0.27 mm², so it
+       cannot sit under them (doc/sizing.md section 2). Its leakage is measured on the cell itself
+       (blk_decap: 2.5 / 0.6 / 11.1 µA).
+     - blk_decap; decap_leakage_ff_hot stays in signoff/pending.

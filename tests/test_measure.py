@@ -177,3 +177,29 @@ def test_loop_margin_no_crossing_fails():
     f = np.logspace(3, 6, 31)
     with pytest.raises(M.MeasureError, match="never"):
         M.loop_margin(f, 0.5 * np.ones(31))
+
+
+def test_read_figures_known():
+    f = M.read_figures(os.path.join(CASES, "figures_known.log"))
+    assert f == {"pout_uw": 548.903, "pin_uw": 837.214, "eff_pct": 65.563}
+
+
+@pytest.mark.parametrize("text, msg", [
+    (None, "cannot read"),
+    ("", "no figures"),
+    ("eff_pct = 6x5\n", "not a number"),
+    ("eff_pct = nan\n", "not finite"),
+    ("eff_pct = 60\neff_pct = 61\n", "twice"),
+    ("eff pct = 60\n", "not a figure line"),
+])
+def test_read_figures_bad_input_fails(tmp_path, text, msg):
+    p = tmp_path / "post.log"
+    if text is not None:
+        p.write_text(text)
+    with pytest.raises(M.MeasureError, match=msg):
+        M.read_figures(str(p))
+
+
+def test_read_figures_garbled_case_fails():
+    with pytest.raises(M.MeasureError, match="not a figure line"):
+        M.read_figures(os.path.join(CASES, "figures_garbled.log"))

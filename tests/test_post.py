@@ -185,13 +185,46 @@ def test_psrr_known_rejection_and_tone_checks(tmp_path):
     assert r.returncode != 0 and "not settled" in r.stdout
 
 
-def test_iq_average_of_the_last_window(tmp_path):
-    t = np.arange(0, 2.5e-6, 1e-9)
-    iin = np.where(t < 0.5e-6, 200e-6, 40e-6)                  # start-up transient, then 40 uA
-    save(tmp_path / "iq.txt", t, iin)
+def write_iq(path, t_done=14e-6, t_end=17.5e-6, vout_slope=0.0, t_left=None, kick_end=0.5e-6):
+    """200 uA while the sequence runs, 40 uA in END from 0.5 us after DONE; the tester sinks
+    50 uA until kick_end."""
+    t = np.arange(0, t_end + 1e-13, 1e-9)
+    iin = np.where(t < t_done + 0.5e-6, 200e-6, 40e-6)
+    vout = 0.55 + vout_slope * np.maximum(t - t_done, 0)
+    done = (t >= t_done) & (t < (t_left if t_left else 1.0))
+    save(path, t, iin, vout, 1.2 * done, 50e-6 * (t < kick_end))
+
+
+@pytest.mark.parametrize("t_done,t_end", [(14e-6, 17.5e-6), (0.0, 3e-6)])
+def test_iq_average_of_the_last_window(tmp_path, t_done, t_end):
+    # reached by the sequence, or parked in END from the start
+    write_iq(tmp_path / "iq.txt", t_done=t_done, t_end=t_end)
     r = post("iq", tmp_path)
     assert r.returncode == 0, r.stdout
     assert figures(r.stdout)["iin_ua"] == pytest.approx(40.0, abs=0.1)
+
+
+@pytest.mark.parametrize("kwargs,says", [
+    (dict(t_done=20e-6), "DONE never rises"),
+    (dict(t_end=16.5e-6), "after DONE"),                        # window 0.5 us after DONE
+    (dict(t_done=0.0, t_end=2.5e-6), "after DONE"),
+    (dict(t_left=17e-6), "left END"),
+    (dict(t_done=0.0, t_end=3e-6, kick_end=1.5e-6), "loads VOUT"),
+    (dict(vout_slope=0.2e3), "VOUT moves"),                     # 0.36 mV across the window
+])
+def test_iq_refuses(tmp_path, kwargs, says):
+    write_iq(tmp_path / "iq.txt", **kwargs)
+    r = post("iq", tmp_path)
+    assert r.returncode != 0 and says in r.stdout, r.stdout
+    assert "iin_ua" not in r.stdout
+
+
+def test_iq_missing_and_garbled_input(tmp_path):
+    r = post("iq", tmp_path)
+    assert r.returncode != 0 and "cannot read" in r.stdout
+    (tmp_path / "iq.txt").write_text("0 1e-5 0 0.55 0 x 0 0\n")
+    r = post("iq", tmp_path)
+    assert r.returncode != 0 and "not numbers" in r.stdout
 
 
 def test_loop_margin_from_the_deck_file(tmp_path):
@@ -313,6 +346,97 @@ def test_modes_missing_and_garbled_input(tmp_path):
     assert r.returncode != 0 and "cannot read" in r.stdout
     (tmp_path / "modes.txt").write_text("0 0.55 0 1e-3 0 0 0 x 0 0\n")
     r = post("modes", tmp_path)
+    assert r.returncode != 0 and "not numbers" in r.stdout
+
+
+# ---- testmode -------------------------------------------------------------------
+
+def write_testmode(path, word=0b11_11_10_01, t_done=14.4e-6, t_release=16e-6, t_end=16.5e-6,
+                   restore=60e-9, strobes=(1.6e-6, 3.0e-6, 10.3e-6, 14.3e-6), done_after=1.0,
+                   snk_after=1.0, pass_level=None):
+    """TEST_EN high from 0.3 us to t_release; DONE, PASS and WORD set at t_done; CONV_EN low
+    from 0.36 us until `restore` after the release. Levels are fractions of 1.2 V."""
+    t = np.arange(0, t_end + 1e-13, 1e-9)
+    vdd = 1.2
+    test = (t >= 0.3e-6) & (t < t_release)
+    after = t >= t_done
+    released = t >= t_release
+    vout = np.where(after & ~released, 0.53, np.where(released, 0.551, 0.55))
+    cols = {"vout": vout, "test_en": vdd * test}
+    cols["done"] = vdd * after * np.where(released, done_after, 1.0)
+    cols["pass"] = vdd * after * (pass_level if pass_level is not None else float(word == 0b11111001))
+    for k in range(7, -1, -1):
+        cols[f"word_{k}"] = vdd * after * ((word >> k) & 1)
+    cols["conv_en"] = vdd * ((t < 0.36e-6) | (t >= t_release + restore))
+    cols["src_en"] = vdd * ((t < 1.7e-6) | after)
+    cols["snk_en"] = vdd * (((t < 0.36e-6) | ((t >= 1.7e-6) & (t < 3.1e-6)) | after)
+                            * np.where(released, snk_after, 1.0))
+    cols["clk_cmp"] = vdd * np.any([(t >= s) & (t < s + 20e-9) for s in strobes], axis=0)
+    for k in range(3):
+        cols[f"state_{k}"] = np.zeros_like(t)
+    names = ["vout", "test_en", "done", "pass"] + [f"word_{k}" for k in range(7, -1, -1)] + \
+            ["conv_en", "src_en", "snk_en", "clk_cmp", "state_2", "state_1", "state_0"]
+    save(path, t, *[cols[n] for n in names])
+
+
+def test_testmode_good_part(tmp_path):
+    write_testmode(tmp_path / "testmode.txt")
+    r = post("testmode", tmp_path)
+    assert r.returncode == 0, r.stdout
+    f = figures(r.stdout)
+    assert f["pass"] == 1 and f["word"] == 249
+    assert (f["word_src"], f["word_snk"], f["word_off_src"], f["word_off"]) == (3, 3, 2, 1)
+    assert f["done_us"] == pytest.approx(14.1, abs=2e-3)
+    assert f["strobes"] == 4
+    assert f["restore_ns"] == pytest.approx(60, abs=1.5)
+    assert f["normal_mode"] == 1 and f["result_kept"] == 1
+    assert f["vout_release_v"] == pytest.approx(0.53, abs=1e-4)
+    assert f["vout_end_v"] == pytest.approx(0.551, abs=1e-4)
+
+
+@pytest.mark.parametrize("word,pairs", [
+    (0b11_10_10_01, (3, 2, 2, 1)),      # the sink dead in SNK
+    (0b11_11_01_10, (3, 3, 1, 2)),      # the both-off verdicts swapped
+])
+def test_testmode_failing_word(tmp_path, word, pairs):
+    write_testmode(tmp_path / "testmode.txt", word=word)
+    r = post("testmode", tmp_path)
+    assert r.returncode == 0, r.stdout
+    f = figures(r.stdout)
+    assert f["pass"] == 0 and f["word"] == word
+    assert (f["word_src"], f["word_snk"], f["word_off_src"], f["word_off"]) == pairs
+
+
+def test_testmode_normal_mode_and_result_after_release(tmp_path):
+    write_testmode(tmp_path / "testmode.txt", done_after=0.0, snk_after=0.0)
+    r = post("testmode", tmp_path)
+    assert r.returncode == 0, r.stdout
+    f = figures(r.stdout)
+    assert f["pass"] == 1 and f["normal_mode"] == 0 and f["result_kept"] == 0
+
+
+@pytest.mark.parametrize("kwargs,says", [
+    (dict(t_done=17e-6), "DONE never rises"),
+    (dict(t_release=17e-6, t_end=16.5e-6), "does not fall after DONE"),
+    (dict(t_release=14.405e-6), "too soon after DONE"),
+    (dict(pass_level=0.5), "pass reads 50 %"),
+    (dict(restore=1e-6), "CONV_EN does not rise"),
+    (dict(t_end=16.065e-6), "before normal mode"),
+    (dict(t_release=14.5e-6), "shorter than the VOUT average"),
+    (dict(t_end=16.2e-6), "shorter than the VOUT average"),
+])
+def test_testmode_refuses(tmp_path, kwargs, says):
+    write_testmode(tmp_path / "testmode.txt", **kwargs)
+    r = post("testmode", tmp_path)
+    assert r.returncode != 0 and says in r.stdout, r.stdout
+    assert "pass =" not in r.stdout
+
+
+def test_testmode_missing_and_garbled_input(tmp_path):
+    r = post("testmode", tmp_path)
+    assert r.returncode != 0 and "cannot read" in r.stdout
+    (tmp_path / "testmode.txt").write_text("0 0.55 0 x\n")
+    r = post("testmode", tmp_path)
     assert r.returncode != 0 and "not numbers" in r.stdout
 
 
@@ -448,3 +572,47 @@ def test_netlist_check(tmp_path):
         P.check_netlist(tmp_path / "cells.spice")
     with pytest.raises(OSError):
         P.check_netlist(tmp_path / "missing.spice")
+
+
+# ---- Switching ripple -----------------------------------------------------------------------
+
+def sawtooth(t, pp=1e-3, drift_per_period=0.0):
+    """Four teeth a period: a 0.5 ns rise, then a linear fall, on 0.55 V with a steady drift."""
+    x = (t % 20e-9) / 20e-9
+    tooth = np.where(x < 0.025, x / 0.025, 1 - (x - 0.025) / 0.975) * pp
+    return 0.55 + tooth + drift_per_period * t / 80e-9
+
+
+def test_switching_ripple_removes_drift_not_the_tooth():
+    import post as P
+    t = np.arange(0, 3e-6, 0.05e-9)
+    rip, plain, t0 = P.switching_ripple(t, sawtooth(t, 1e-3, 0.2e-3), float(t[-1]))
+    assert rip == pytest.approx(1e-3, rel=0.02)
+    assert plain == pytest.approx(1e-3 + 0.8e-3, rel=0.03)            # four periods of 0.2 mV drift
+    assert t0 == pytest.approx(t[-1] - 320e-9)
+    # the same tooth falling the other way round, without drift: a fit to the samples would tilt it
+    rev = 1.1 - sawtooth(t, 2e-3)
+    assert P.switching_ripple(t, rev, float(t[-1]))[0] == pytest.approx(2e-3, rel=0.02)
+
+
+def test_switching_ripple_refuses_an_unsettled_run():
+    import post as P
+    import measure as M
+    t = np.arange(0, 1e-6, 0.05e-9)
+    with pytest.raises(M.MeasureError, match="not settled"):
+        P.switching_ripple(t, sawtooth(t, 1e-3, 0.8e-3), float(t[-1]))
+
+
+def test_ripple_post_known_and_garbled(tmp_path):
+    t = np.arange(0, 3e-6, 0.05e-9)
+    cols = [sawtooth(t, 1.5e-3, 0.1e-3), np.full_like(t, 1e-3), np.full_like(t, 1.2),
+            np.full_like(t, 0.5e-3), np.full_like(t, 0.2e-3), np.zeros_like(t)]
+    np.savetxt(tmp_path / "ripple.txt", np.column_stack([c for y in cols for c in (t, y)]))
+    r = post("ripple", tmp_path)
+    assert r.returncode == 0, r.stdout + r.stderr
+    f = figures(r.stdout)
+    assert f["ripple_mv"] == pytest.approx(1.5, rel=0.02)
+    assert f["isrc_ma"] == pytest.approx(0.2, rel=1e-6) and f["isnk_ma"] == 0
+    (tmp_path / "ripple.txt").write_text("0 0.55 0 1e-3\n")
+    r = post("ripple", tmp_path)
+    assert r.returncode != 0 and "ripple_mv" not in r.stdout

@@ -138,3 +138,78 @@ signoff/cumreg.toml BENCH --corner C`, or a scratch deck where named).
 41. **The 50 us start-up ramp at ff_hot did not finish in 20 minutes** in the whole sign-off run. Cause:
    the bench's clock toggled the clock gate's input from t = 0, which set the time step over the whole
    ramp. Fix: the clock starts once VIN has ramped, as from logic on the same rail.
+
+## Test-mode sequencer (cr_testseq, tb/, flow/)
+
+42. **The first sequencer was 166 cells** (Yosys with the kit's typ Liberty). Cause: an up-counter compared
+    against each state's last count, and against that count less two for the strobe. Fix: a down-counter
+    loaded on entry to each state, which ends at zero and strobes at two (138 cells, 28 of them flops).
+43. **A clock-gating check passed with the gate held open in END** (seq_bench on a copy with the END term
+    removed from the enable). Cause: Icarus 13 returns an empty string from `c ? "" : $sformatf(...)`, so
+    the failed check printed PASS. Fix: every message is built with `if`. The bench then failed each of
+    nine broken copies of the RTL (a pair in the wrong word bits, the strobe one cycle early, a dwell one
+    cycle long, the gate held open in IDLE and in END, WORD without reset, CONV_EN reset low, the strobe
+    without the synchronised request, SRC_EN low in END).
+44. **The corner timing script printed slacks of 9.4e9 ns and then stopped with signal 11.** Cause:
+    `sta::worst_slack` returns ns in this openroad, not seconds, and `sta::max_fanout_violation_count`
+    crashes unless a check report has run first. Fix: the slacks are read from `report_worst_slack`, and
+    `report_check_types` runs before the counts.
+45. **The kit-cell netlist costs more than the regulator it sits beside.** 138 cells are 1,564
+    transistors (the 28 flops alone are 896), and a 320 ns reset-and-start run at a 0.1 ns step took
+    157 s in ngspice at tt. No fix in the sequencer, because every flop holds state the test needs. Its
+    cost in the iq bench, where only the ICG toggles, has not been measured yet.
+
+## Model (model/, benches/model.py)
+
+46. **The load bench's ripple could not be the model's reference.** Its 1 mA plateau reads 3.6 / 3.0 /
+    3.8 mV (tt / ss_cold / ff_hot) while each single period holds 1.07 / 0.11 / 2.56 mV. Cause: the
+    plateau's window starts while VOUT is still settling from the step, and its drift is in the
+    peak-to-peak. Fix: the model bench measures cr_top's switching ripple over the last four periods of
+    its own run, less the straight line through their period averages (post.switching_ripple). A line
+    fitted to the samples themselves would tilt with the sawtooth and take up to a quarter of it.
+47. **The model's ripple at ss_cold was 0.041 mV against 0.116 mV on transistors** (first model bench
+    run). Cause: at 1.08 V the converter carries only 0.15 mA of back-flow, and the driver edges set the
+    ripple. P2B leads P2 by 0.12 ns, so phase 2 opens through S3's PMOS alone with the top plate at VIN
+    (4.8 mA), and each gate couples 20 to 170 fF into the plates and VOUT. Fix: the lead (drive run), the
+    PMOS's chord resistance from VIN and each gate's capacitances (cell run) are model parameters: 0.103 mV
+    (−11 %). At tt they moved the model from 1.004 to 1.065 mV against 1.066 mV.
+48. **`import model` in the bench found the bench itself.** Cause: benches/model.py and the package
+    model/ share a name, and psrr_centre, which the bench imports, puts benches/ first on the path. Fix:
+    the package is imported before psrr_centre, and the tests load the bench under another name.
+49. **The drive run's analysis grew to 4 GB and never ended.** Cause: measure.first_crossing, started
+    from just after a crossing, looks at the interval that holds it and returns the same crossing again.
+    Fix: the bench finds every crossing of a gate in one vectorised pass.
+50. **The noise run stopped with 'no such vector onoise_spectrum'.** Cause: after `noise` the current
+    plot is noise2, the summary. Fix: `setplot noise1` before the spectrum is written.
+51. **ngspice's noise summary gives each r3_cmc resistor an aggregate line larger than the whole output
+    noise** (5.8e-5 V against 3.6e-5 V in a two-resistor deck). Its named parts (body thermal, body 1/f,
+    the end resistances) add up correctly, so only they are summed for the rppd share.
+
+## Test mode on transistors (cr_ip, benches/testmode.sp, benches/iq.sp)
+
+52. **The testmode deck cost 100 s of one thread a simulated microsecond** (a copy with short counts,
+    2.1 µs, tt: 3.5 min). Cause: any XSPICE device lowers ngspice's trtol from 7 to 1 for the whole
+    circuit ('Reducing trtol to 1 for xspice A devices' in the log). Fix: `set xtrtol=7` in the deck,
+    together with a 1 ns print step: 2.2 min for the same copy.
+53. **The kit-cell sequencer stopped with 'timestep too small' at VIN** (iq on cr_ip stepping from reset,
+    tt, at 100 ns with a 2 ns step ceiling and at 140 ns with 1 ns, both on clock edges of SRC, and the
+    netlist alone on a 1 ohm supply at 140 ns). Cause: not found. The netlist alone ran with
+    reltol 1e-4, and with VIN through 1 mohm, but at 600 s of one thread a simulated microsecond.
+    Fix: the iq bench starts in END with the flip-flops set by .ic (benches/seq_state.py), so only the
+    ICG toggles, and the sequence is not stepped on transistors.
+54. **The iq window did not hold still** (first iq run on cr_ip from END, tt). From its initial 0.55 V,
+    VOUT slid through the dead zone at 0.28 mV/µs on the decap's leakage, and the input current rose from
+    54.5 to 56.9 µA over 3 µs. VOUT moved 0.50 mV across the window. Cause: in the dead zone neither pass
+    device supplies the leakage. Fix: a 50 µA, 0.6 µs kick from the tester puts the source device on first.
+    VOUT then moves 0.10 mV across the window and the current reads 61.1 µA. post.py iq now refuses a
+    window that VOUT moves 0.25 mV across.
+
+## Review of the changed plan
+
+55. **Two faulty parts of the sequencer bench gave words that the circuit cannot give** (review C4). A
+    0.4 mA sink leak was modelled as reading 11 in OFF_SRC and a dead source as 01 only in SRC. Cause: the
+    bench's regulator model decided each state's verdicts from that state's enables alone, with no memory
+    of VOUT. Fix: the model integrates the tester's current into 9 nF and each enabled device pulls only
+    towards 0.55 V, so the leak reads 11 11 01 01 and the dead source 01 01 11 01.
+56. **OFF's count was short of twice its exit time** (review C7). Cause: the exit time came from the modes
+    bench, whose OFF_SRC dwell of 7 µs ends lower than the sequencer's 7.3 µs. Fix: 205 cycles (4.1 µs).

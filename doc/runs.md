@@ -52,21 +52,30 @@ sink must take 1.91 mA at a 0.5 mA load; it reaches 3.0 mA. At ss, 85 °C, 1.08 
 
 ## 3 Efficiency against load and input
 
-`make curves` (`signoff sim signoff/cumreg.toml eff_load --corner tt` at three inputs and three loads,
-folder build/records/curves) gave the efficiencies in the table below, at tt. Only the 1 mA, 1.2 V point is
-a row of the specification.
+`make curves` runs the eff_load deck at tt over three inputs and three loads (folder build/records/curves),
+at ss and ff with the input held at 1.2 V (build/records/curves_corners, the corners' temperatures of
+−20 °C and 85 °C kept), and at tt, 1 mA, 1.14 and 1.26 V (build/records/curves_vin). The efficiencies are
+given in the two tables below and drawn in doc/eff.png. Only the 1 mA, 1.2 V points are rows of the
+specification.
 
-| load | VIN 1.08 V | VIN 1.2 V | VIN 1.32 V |
+| load | VIN 1.08 V | VIN 1.14 V | VIN 1.2 V | VIN 1.26 V | VIN 1.32 V |
+|---|---|---|---|---|---|
+| 0.5 mA | 31.8 % | | 35.3 % | | 16.6 % |
+| 1.0 mA | 39.0 % | 47.8 % | 65.6 % | 45.6 % | 33.0 % |
+| 1.5 mA | 42.2 % | | 56.8 % | | 49.4 % |
+
+| load, VIN 1.2 V | tt, 27 °C | ss, −20 °C | ff, 85 °C |
 |---|---|---|---|
-| 0.5 mA | 31.8 % | 35.3 % | 16.6 % |
-| 1.0 mA | 39.0 % | 65.6 % | 33.0 % |
-| 1.5 mA | 42.2 % | 56.8 % | 49.4 % |
+| 0.5 mA | 35.3 % | 33.6 % | 36.7 % |
+| 1.0 mA | 65.6 % | 67.0 % | 57.7 % |
+| 1.5 mA | 56.8 % | 60.1 % | 52.9 % |
 
 Away from the point where the converter alone carries the load, the LDO spends the difference. At 1.08 V
 the converter's open-circuit level is below 0.55 V, so the source carries the whole load and the converter
 pumps back into VIN. At 1.32 V the converter pushes about 2.2 mA into VOUT and the sink burns all but the
 load, which is why 0.5 mA at 1.32 V gives 16.6 %. At 1.2 V and 0.5 mA the sink takes the converter's 0.45 mA
-of surplus (the load plot in the README shows it).
+of surplus (the load plot in the README shows it). Phase gating, which is later work, is what would lift the
+light-load figures.
 
 ## 4 Scratch runs behind design choices
 

@@ -244,3 +244,140 @@ With no load and the converter stopped, the core draws its OTA tail (10 µA), IN
 INV_N's source (40 µA), less what the idle stage's state takes off. With VOUT held at 0.55 V the core draws
 54 µA at tt, 35 µA at ss_cold and 84 µA at ff_hot (blk_ldo). The bias draws 2 µA and the decap leaks 2.5 µA
 at tt. The iq row judges the whole regulator at tt: 55.5 µA against 80 µA.
+
+## 7 Model
+
+The Python model (model/) writes the regulator as the equations of this section. The model bench
+(benches/model.py) takes every parameter from block runs at the bench's corner, and `python3 -m model
+params.json NAME=VALUE` (`make model`) evaluates it without a simulation.
+
+### 7.1 Converter
+
+Phase k charges each flying capacitor through its loop resistance R_k (R_S1 + R_S2 in phase 1, R_S3 + R_S4
+in phase 2) for t_on = 1/(2·fsw) − t_dead. With a_k = exp(−t_on/(R_k·Cfly)) the output resistance of N
+interleaved cells settles exactly as
+
+    Rout = [1/(1 − a1) + 1/(1 − a2) − 1] / (4·N·Cfly·fsw)
+
+which is R_SSL = 1/(4·N·Cfly·fsw) for switches of no resistance and tends to R_FSL = ΣR_i/(2·N) as fsw grows.
+The usual √(R_SSL² + R_FSL²) is printed beside it for comparison only.
+
+The top plate's parasitic C_top swings from VOUT to VIN and hands its charge to VOUT, and the bottom plate's
+C_bot swings from 0 to VOUT and dumps its charge to ground. The converter's currents are therefore
+
+    I_out = (VIN/2 − VOUT)/Rout + N·fsw·C_top·(VIN − VOUT) − N·fsw·C_bot·VOUT
+    I_in  = (VIN/2 − VOUT)/(2·Rout) + N·fsw·C_top·(VIN − VOUT)
+
+and the open-circuit level VOC is the VOUT at which I_out is zero.
+
+### 7.2 Ripple
+
+The ripple is the periodic steady state of the cells as a switched RC network. Each cell is its Cfly,
+C_top and C_bot with the four switches as resistors, and VOUT carries C_node less the parked cells' Cfly and
+C_top. The load less the LDO's current is a steady current out of VOUT. Between switch events the network is
+linear, so each interval is solved exactly from the modes of C⁻¹G, and the map over one period gives the
+periodic state directly. Cell k runs a quarter period after cell k − 1, so cells 0 and 2 (and 1 and 3) are
+complementary, and with fewer phases the cells are enabled in the order 0, 1, 2, 3 and the rest stay parked.
+
+Two details of the drivers are part of the network, because at ss_cold, where the converter carries only
+about 0.15 mA of back-flow, they set most of the ripple. P1B and P2B lead P1 and P2 by t_skew, so phase 2
+opens through the PMOS half of S3 alone while the top plate is still near VIN (R_S3,lead). Each gate edge
+also moves charge into the plates and VOUT through the gate's capacitance to them. Without the two details
+the model gave 0.041 mV at ss_cold against 0.116 mV on transistors, and with them 0.103 mV. At tt they add
+4 % to the ripple.
+
+The ripple at 1 mA against the number of active phases is given in the table below, at tt, from the model
+and from cr_top (ripple_phases, `make ripple_phases`). With fewer cells Rout rises and the source device
+takes over the rest of the load, so VOUT stays regulated down to one phase. Three phases give the largest
+ripple because cells 0 and 2 still switch together while cell 1 switches alone.
+
+| phases | model | transistors | source current (transistors) |
+|---|---|---|---|
+| 1 | 0.909 mV | 0.950 mV | 0.754 mA |
+| 2 | 0.875 mV | 0.898 mV | 0.510 mA |
+| 3 | 1.407 mV | 1.457 mV | 0.264 mA |
+| 4 | 1.065 mV | 1.067 mV | 0.021 mA |
+
+### 7.3 Dead zone and regulation point
+
+The OTA gives EA = EA_rest + A0·(VREF − FB). The source conducts once EA passes VM_P and the sink once EA
+falls below VM_N, so the dead zone referred to VOUT lies between VREF − (VM_P − EA_rest)/A0 and
+VREF + (EA_rest − VM_N)/A0. The regulation point is the VOUT at which I_out + I_src − I_snk carries the load
+and the decap's leakage, with each pass device's current read from its measured transfer against EA. The
+supply wiring's 1 Ω is included.
+
+### 7.4 Loop
+
+The loop gain is
+
+    T(s) = gm1 · Z_EA(s) · G_pass / (1 + s/ω_inv) · Z_out(s)
+    Z_EA  = 1 / (gm1/A0 + s·C_EA + s·C_c/(1 + s·R_z·C_c))
+
+where G_pass = A_inv·gm_pass and the inverter's output pole ω_inv are read at the pass current from the
+measured tables. Z_out is 1/(s·C_node) with the converter stopped and Rout ∥ 1/(s·C_node) with it running.
+
+### 7.5 Efficiency
+
+The losses in the table below add up to P_in − P_out, and the efficiency is VOUT·I_load/(VIN·I_in).
+
+| loss | expression |
+|---|---|
+| conduction | (VIN/2 − VOUT)²/Rout |
+| top plate | N·fsw·C_top·(VIN − VOUT)² |
+| bottom plate | N·fsw·C_bot·VOUT² |
+| gate drive | N·C_gate·VIN²·fsw, C_gate being the drivers' charge per cell and period over VIN |
+| control | I_ctrl·VIN (clock gate and counter) |
+| LDO | I_q·VIN, I_src·(VIN − VOUT) and I_snk·VOUT |
+| decap leakage | I_leak·VOUT |
+
+With the parameters of the tt model bench run, the model gives the efficiencies in the table below, each
+beside the transistors' figure from the eff_load records (doc/runs.md, section 3).
+
+| load | VIN 1.08 V | VIN 1.2 V | VIN 1.32 V |
+|---|---|---|---|
+| 0.5 mA | 31.7 / 31.8 % | 35.1 / 35.3 % | 16.6 / 16.6 % |
+| 1.0 mA | 39.1 / 39.0 % | 64.2 / 65.6 % | 33.1 / 33.0 % |
+| 1.5 mA | 42.4 / 42.2 % | 56.7 / 56.8 % | 49.6 / 49.4 % |
+
+### 7.6 Parameters from block runs
+
+The model bench takes its parameters from the runs in the table below, at the corner's process,
+temperature and VIN, and again at 1.2 V for the efficiency.
+
+| parameters | block run |
+|---|---|
+| R_S1 to R_S4, R_S3,lead, Cfly, C_top, C_bot, gate capacitances | cr_sc_cell with its plates held: each switch over ±5 mV in its phase, the plates (switches off) by Simpson's rule over their swing at 1 MHz |
+| fsw, t_dead, t_skew, C_gate, I_ctrl | cr_conv's blocks on their own supplies, switching into VOUT held at 0.55 V |
+| C_node, I_leak | cr_top parked, pass devices off, VOUT held at 0.55 V, with the bench's 200 pF |
+| EA_rest, A0, VM_P, VM_N, I_q, gm1, R_z, C_c, C_EA, pass transfers, ω_inv | cr_bias and cr_ldo_core with VOUT held, EA and the compensation node held or free |
+
+The switch resistances are read at VOUT = 0.55 V. At ss_cold the transmission gates then have 0.53 V of
+drive and read 233 Ω, so the model's Rout is 78 Ω there, while the drive run's chord between 0.55 and 0.50 V
+gives 54 Ω.
+
+### 7.7 Model against the transistors
+
+The model bench gave the figures in the table below (1 mA, VIN of the corner for the ripple, 1.2 V for the
+efficiency). The transistor ripple is cr_top's peak-to-peak over the last four switching periods of a 2.5 µs
+run, less the drift that the period averages show.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Rout, model against the drive run | 49.9 / 49.1 Ω | 78.5 / 54.0 Ω | 55.5 / 55.0 Ω |
+| ripple, model against transistors | 1.065 / 1.066 mV | 0.103 / 0.116 mV | 2.89 / 2.56 mV |
+| efficiency, model against the eff bench | 64.2 / 65.6 % | 67.0 / 67.0 % | 56.9 / 57.7 % |
+| phase margin, model against loop_src and loop_snk | 77 / 72°, 72 / 66° | 77 / 73°, 73 / 68° | 76 / 71°, 72 / 66° |
+| crossover at that point, model against the same | 2.29 / 2.19, 5.09 / 4.43 MHz | 1.92 / 1.86, 4.29 / 3.83 MHz | 2.45 / 2.32, 5.53 / 4.75 MHz |
+
+The model leaves out the OTA's mirror pole, and its phase margins are 4 to 7° above the transistors'.
+
+### 7.8 Output noise estimate
+
+ngspice has no periodic noise analysis, so the output noise is an estimate from .noise on cr_top with the
+converter stopped and the source device regulating 1 mA, the test mode's source-only state, in which the
+LDO's own noise reaches VOUT with the most gain. The converter's switching noise is not in it. Integrated from
+1 kHz to 100 MHz the estimate is 54.7 / 52.4 / 57.2 µV rms (tt / ss_cold / ff_hot), with 80 nV/√Hz at
+10 kHz and 28 nV/√Hz at 1 MHz at tt. Flicker noise of the OTA's mirror devices leads, then that of the
+source's copy device and the input pair. The rppd
+resistors make noise in .noise: the bias resistor gives 6.4 µV and the six R_z segments 3.0 µV each at tt,
+9.8 µV together. The run uses the Sparse solver, because KLU breaks .noise.

@@ -16,8 +16,15 @@ states, the tester's load and a good part's verdicts are given in the table belo
 
 WORD holds two bits a state in this order, so a good part gives WORD = 11 11 10 01, PASS = 1 and DONE high.
 OFF_SRC follows SNK directly. It is the one state in which BELOW_HI must read 0, and it fails a part whose
-sink leaks while it is meant to be off (a 0.4 mA leak across MN passes SRC, SNK and OFF) or whose BELOW_HI
-is stuck at 1.
+BELOW_HI is stuck at 1 or whose sink leaks while it is meant to be off. A leak above the tester's 0.1 mA
+pulls VOUT down through the window (a 0.4 mA leak reads 01), and a smaller one above about 0.07 mA leaves
+VOUT inside it (11). A 0.4 mA leak passes SRC, SNK and OFF.
+
+The test assumes that the tester's current is the only load on VOUT. The always-on domain must therefore
+be held off VOUT, or draw less than 20 µA, while TEST_EN is high, and the tester must switch its load
+within 100 ns of each change of STATE. At ff_hot OFF_SRC rises by 85 µA into 9.4 nF, so a domain drawing
+more than about 35 µA keeps VOUT inside the window and fails a good part, and a load that lags STATE by
+more than about 0.5 µs leaves VOUT below the window at the SNK strobe.
 
 ## 2 Timing
 
@@ -37,13 +44,152 @@ sources and CLK_CMP strobed once at the end of each dwell. The figures in the ta
 
 The sequencer's wait counts are twice the worst figure of each state in 20 ns clock periods: SRC and SNK
 settle within 687 ns, so both wait 69 cycles (1.38 µs). OFF_SRC must wait for VOUT to leave the window,
-3.65 µs at worst, so it waits 365 cycles (7.3 µs). OFF leaves the window after 1.99 µs at worst and waits
-200 cycles (4.0 µs).
+3.65 µs at worst, so it waits 365 cycles (7.3 µs). OFF leaves the window after 1.99 µs at worst in this
+bench, which ends OFF_SRC after 7 µs. After the sequencer's 7.3 µs OFF_SRC starts at up to 0.633 V, OFF
+needs 2.04 µs at ss_cold's 57.9 mV/µs, so it waits 205 cycles (4.1 µs).
 
 ## 3 Both-off dwells
 
 Nothing holds VOUT in OFF_SRC and OFF, so each dwell is bounded by its count. OFF_SRC starts from the SNK
 level and rises at about 11 mV/µs (0.1 mA sourced into 9 nF, less the decap's leakage), and OFF then falls
 at about 56 mV/µs. Over the bench's own dwells of 7 µs and 4 µs, close to the planned counts, VOUT stays
-within 0.34 to 0.63 V at every corner, well inside 0 to 0.8 V. The recovery from those levels when the test
-ends has not been simulated yet; it belongs to the sequencer's bench on transistors.
+within 0.34 to 0.63 V at every corner, well inside 0 to 0.8 V. The recovery from those levels in END and
+the return to normal mode are shown on cr_ip in section 6.
+
+## 4 Sequencer
+
+cr_testseq (rtl/cr_testseq.sv) runs the sequence from the 50 MHz clock. TEST_EN passes a two-flop
+synchroniser, and the state register, one down-counter and the result registers all run from a clock gated
+by a kit ICG (sg13g2_lgcp_1). The gate opens while the sequencer steps and whenever TEST_EN, or either
+synchroniser flop, disagrees with the state. In IDLE (normal mode) and in END it is closed, so only the ICG
+toggles. RST_N clears every flop asynchronously and puts every output at its IDLE value.
+
+The states, their codes on STATE and the outputs in each are listed in the table below. STATE is the
+tester's load select.
+
+| state | STATE | cycles | CONV_EN | SRC_EN | SNK_EN | tester on VOUT |
+|---|---|---|---|---|---|---|
+| IDLE | 0 | | 1 | 1 | 1 | off |
+| SRC | 1 | 69 | 0 | 1 | 0 | sinks 1 mA |
+| SNK | 2 | 69 | 0 | 0 | 1 | sources 0.5 mA |
+| OFF_SRC | 3 | 365 | 0 | 0 | 0 | sources 0.1 mA |
+| OFF | 4 | 205 | 0 | 0 | 0 | sinks 0.5 mA |
+| END | 5 | | 0 | 1 | 1 | off |
+
+The cycle counts are parameters (SRC_CYCLES, SNK_CYCLES, OFF_SRC_CYCLES, OFF_CYCLES), each from 3 to 512.
+SRC is entered on the third clock edge after TEST_EN rises. CLK_CMP is high for the second-last cycle of
+each stepping state, and the verdict pair {ABOVE_LO, BELOW_HI} is stored on the state's last edge, one
+clock period after the strobe falls. The enables are registered, so a change of state reaches the analog
+without decode glitches.
+
+The result outputs are given in the table below.
+
+| output | meaning |
+|---|---|
+| WORD[7:6] | SRC verdicts |
+| WORD[5:4] | SNK verdicts |
+| WORD[3:2] | OFF_SRC verdicts |
+| WORD[1:0] | OFF verdicts |
+| DONE | set on entering END |
+| PASS | set on entering END when the six stored bits and the OFF pair taken on that edge read 11 11 10 01 |
+
+WORD, DONE and PASS are cleared when a test starts. END holds SRC_EN and SNK_EN high with the converter
+stopped, so the LDO holds VOUT until TEST_EN falls. When TEST_EN falls, in END or partway through any state,
+the sequencer returns to IDLE within three clock edges with CONV_EN, SRC_EN and SNK_EN high and CLK_CMP
+low. WORD, DONE and PASS keep their values until the next test starts, so an aborted test leaves DONE low
+and the pairs latched so far in WORD.
+
+## 5 Sequencer verification
+
+The Icarus bench (tb/, `make seq_bench`) runs cr_testseq with the kit's cell models against a model of
+the regulator's verdicts. The model integrates the tester's current into 9 nF, lets an enabled source pull
+VOUT up and an enabled sink pull it down towards 0.55 V, and so carries each state's end level into the
+next. On each rising CLK_CMP it compares VOUT with the windows and gives the verdicts 3 ns later, or
+unknown if the strobe comes before the state's worst settling time in section 2. The parts run are listed in the table below with the WORD each must give.
+
+| part | WORD | PASS |
+|---|---|---|
+| good | 11 11 10 01 | 1 |
+| ABOVE_LO stuck at 0 | 01 01 00 01 | 0 |
+| ABOVE_LO stuck at 1 | 11 11 10 11 | 0 |
+| BELOW_HI stuck at 0 | 10 10 10 00 | 0 |
+| BELOW_HI stuck at 1 | 11 11 11 01 | 0 |
+| sink leaking 0.4 mA while off | 11 11 01 01 | 0 |
+| dead source | 01 01 11 01 | 0 |
+| dead sink | 11 10 10 01 | 0 |
+
+Each test checks every state's enables and exact cycle count, a single one-cycle strobe in the
+second-last cycle, DONE and PASS, and the return to IDLE with the result kept. The bench also drops TEST_EN
+in SNK, in OFF and on the edge before a strobe, runs a second good test after the faulty parts, and checks
+that neither the gated clock nor any flop moves in IDLE and in END. The reset test checks the outputs
+with RST_N low and the clock running, after its release, and after a reset in the middle of a test. The
+bench prints `failures` and `x_outputs` (unknown output bits in the reset test).
+
+The flow (`make flow`, flow/run.py) takes cr_testseq through the kit's OpenROAD flow scripts on an 80 x
+79 µm core. It times the routed design at the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty
+corners, one at a time, with a 5 % derate, and counts routing DRC, antenna and slew, capacitance and
+fanout violations. The verdict inputs are constrained to change at least 1 ns after a clock edge, since
+they follow the strobe through the comparators. TEST_EN and RST_N are asynchronous and carry only a
+one-period bound.
+
+## 6 Test on transistors
+
+cr_ip (cells/cr_ip.sp) holds cr_top and the sequencer. The sequencer reaches the analog through kit buffers
+that are simulated as transistors: sg13g2_buf_2 on the clock into the sequencer and on CONV_EN, SRC_EN,
+SNK_EN and CLK_CMP out of it, and sg13g2_buf_1 on ABOVE_LO and BELOW_HI from cr_tcmp. The kit cells run
+from VIN and VSS. EN0 to EN3 are tied high inside cr_ip. Its pins are listed in the table below.
+
+| pin | direction | function |
+|---|---|---|
+| VIN, VSS | supply | input rail and ground, also for the kit cells |
+| VOUT | output | regulated output |
+| FB | input | Kelvin sense, tied to VOUT at the load |
+| VREF | input | 0.55 V reference |
+| CLK | input | 50 MHz clock |
+| RST_N | input | power-on reset, active low |
+| TEST_EN | input | test request |
+| VWIN_LO, VWIN_HI | input | window levels, 0.525 and 0.575 V |
+| STATE[2:0] | output | the tester's load select (section 4) |
+| DONE, PASS, WORD[7:0] | output | the result (section 4) |
+
+The testmode bench (benches/testmode.sp) runs the production test on cr_ip as the tester sees it. The
+sequencer runs there as its RTL, compiled by Icarus (`make seq_vvp`) and co-simulated in ngspice (d_cosim).
+Its inputs switch at mid-rail, and its outputs change 150 ps after their cause with 100 ps edges. RST_N is
+released at 40 ns, and TEST_EN rises at 0.2 µs with the converter running from its initial state. The
+tester decodes STATE into the loads of section 1 with 1 ns edges. TEST_EN falls at 16 µs, 1.6 µs into END,
+and the run ends 0.3 µs later with the converter running again. The bench prints the sequencer's own PASS
+and WORD just before TEST_EN falls, and reads CONV_EN, SRC_EN, SNK_EN, CLK_CMP and the result again at the
+end of the run. The figures at each corner are given in the table below. Each VOUT figure is an average
+over two converter periods.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| PASS | 1 | 1 | 1 |
+| WORD | 11 11 10 01 | 11 11 10 01 | 11 11 10 01 |
+| DONE after TEST_EN | 14.2 µs | 14.2 µs | 14.2 µs |
+| strobes on CLK_CMP | 4 | 4 | 4 |
+| CONV_EN high after TEST_EN falls | 40 ns | 40 ns | 40 ns |
+| normal mode and result kept at the end | yes | yes | yes |
+| VOUT at the four strobes | 0.547, 0.552, 0.628, 0.391 V | 0.547, 0.553, 0.634, 0.346 V | 0.547, 0.553, 0.617, 0.389 V |
+| VOUT before TEST_EN falls (LDO alone) | 0.5548 V | 0.5590 V | 0.5532 V |
+| VOUT at the end (converter running) | 0.5557 V | 0.5521 V | 0.5577 V |
+| run time, one thread | 8.0 min | 9.0 min | 9.0 min |
+
+In END the LDO brings VOUT back from the OFF level with an overshoot to at most 0.593 V, and VOUT is within
+10 mV of 0.55 V 1.1 µs (tt), 1.5 µs (ss_cold) and 1.0 µs (ff_hot) after DONE. Any XSPICE device lowers
+ngspice's trtol from 7 to 1, so the deck sets xtrtol back to 7.
+
+The iq bench (benches/iq.sp) runs cr_ip with the sequencer's kit-cell netlist (`make seq_netlist`) as
+transistors. In IDLE the sequencer holds CONV_EN high and the converter runs, so the iq state (no load,
+converter stopped, clock running, sequencer idle) is END with TEST_EN still high. The run starts in END
+rather than stepping there. Its 28 flip-flops are set by .ic lines from `make seq_end`
+(benches/seq_state.py), which stops if a flip-flop or a named value is left over, and RST_N and TEST_EN are
+high from the start. The comparator latches start at the verdicts of a test with no tester load. Stepping
+through the sequence on the kit-cell netlist is out of reach. At the default reltol it stopped with
+'timestep too small' at VIN on the first clock edges of SRC. At reltol 1e-4 the netlist alone cost about
+600 s of ngspice a simulated microsecond, so the 14 µs sequence would take over two hours.
+
+From the initial state VOUT slides through the dead zone on the decap's leakage, so a 50 µA kick from the
+tester for 0.6 µs first puts the source device on. The input current is averaged from 1.5 to 3.5 µs, over
+which VOUT moves 0.10 mV. It reads 61.1 µA at tt against the specification's 80 µA. The current is still
+settling in that window and reads 59.8 µA over its last 0.25 µs. The run took 17 min of one thread.
