@@ -131,8 +131,11 @@ model:
 	@test -n "$(PARAMS)" || { echo "no params.json: run make model_bench CORNER=$(CORNER), or give PARAMS=file"; exit 2; }
 	$(PYTHON) -m model $(PARAMS) $(ARGS)
 
+# The model's curve needs a model bench run at tt first (make model_bench); its figure lines are kept.
 ripple_phases: deps layout
 	signoff sim $(CONFIG) ripple_phases --corner tt --at phases=1,2,3,4 -j 2 --out build/records/ripple_phases
+	@test -n "$(PARAMS)" || { echo "no params.json: run make model_bench CORNER=tt"; exit 2; }
+	$(PYTHON) -m model $(PARAMS) --phases | grep ' = ' > build/records/ripple_phases/model_tt.log
 
 crossings: deps layout
 	for c in x_ss_cold_hv x_ff_hot_lv x_ff_cold_hv_wcs x_ss_hot_lv x_tt_wcs x_tt_bcs; do \

@@ -7,7 +7,8 @@
   load   RUN           load step (load.txt of a load run)              -> doc/load_tt.png
   eff    RECORDS...    efficiency against load and VIN (eff_load runs) -> doc/eff.png
   psrr   RUN           VIN tone and VOUT (psrr.txt of a psrr run)      -> doc/psrr_tt.png
-  phases RECORDS       ripple against active phases (ripple_phases runs and the model) -> doc/ripple_phases.png
+  phases RECORDS LOG   ripple against active phases (ripple_phases runs, the model's --phases output)
+                                                                       -> doc/ripple_phases.png
 
 Each plot names the run it was drawn from in its title.
 """
@@ -127,26 +128,25 @@ def plot_psrr(run, label, t_on=6e-6):
 
 
 #---- Ripple against active phases ----------------------------------------------
-def plot_phases(records, label):
-    runs = sorted(glob.glob(os.path.join(records, "spec", "ripple_phases", "*")))
+def plot_phases(records, model_log, label):
     pts = []
-    for run in runs:
+    for run in sorted(glob.glob(os.path.join(records, "spec", "ripple_phases", "*"))):
         corner, p = run_params(run)
-        f = M.read_figures(os.path.join(run, "post.log"))
-        pts.append((int(p["phases"]), f["ripple_mv"], f.get("model_ripple_mv")))
+        pts.append((int(p["phases"]), M.read_figures(os.path.join(run, "post.log"))["ripple_mv"]))
     if not pts:
         raise M.MeasureError(f"no ripple_phases runs under {records}")
     pts.sort()
+    model = M.read_figures(model_log)
     fig, ax = plt.subplots(figsize=(4.2, 3.0), dpi=100)
-    ax.plot([n for n, _, _ in pts], [r for _, r, _ in pts], "o-", label="transistors")
-    model = [(n, m) for n, _, m in pts if m is not None]
-    if model:
-        ax.plot([n for n, _ in model], [m for _, m in model], "s--", label="model")
+    ax.plot([n for n, _ in pts], [r for _, r in pts], "o-", label="transistors (ripple_phases)")
+    ax.plot([n for n, _ in pts], [model[f"ripple_{n}ph_mv"] for n, _ in pts], "s--",
+            label="model (python3 -m model --phases)")
     ax.set_xlabel("active phases")
     ax.set_ylabel("ripple at 1 mA (mV pp)")
     ax.set_xticks([1, 2, 3, 4])
-    ax.legend(fontsize=8)
-    title(ax, "tt, 1.2 V", label)
+    ax.set_ylim(bottom=0)
+    ax.legend(fontsize=7)
+    title(ax, "tt, 1.2 V, extracted LDO core", label)
     save(fig, "ripple_phases.png")
 
 
@@ -164,7 +164,7 @@ def main():
     elif a.kind == "psrr":
         plot_psrr(a.folders[0], label)
     else:
-        plot_phases(a.folders[0], label)
+        plot_phases(a.folders[0], a.folders[1], label)
 
 
 if __name__ == "__main__":

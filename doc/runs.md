@@ -96,30 +96,35 @@ light-load figures.
 ## 5 Cost of each bench in CI
 
 The table below gives each bench's share of the whole `signoff run signoff/cumreg.toml` in `.ci/run` on a
-clean clone with 8 cores, from its run folders' file times (eight runs side by side, one thread each).
-Running eight at once roughly doubles each run's time against a run alone.
+clean clone of commit 0afbe0c with 8 cores, from its run folders' file times (eight runs side by side, one
+thread each). Running eight at once roughly doubles each run's time against a run alone.
 
 | bench | runs | simulated | longest run | sum of runs |
 |---|---|---|---|---|
-| psrr_centre | 3 | 3.2 µs of cr_conv, then 9 µs | 17.3 min | 51 min |
-| psrr | 3 | 9 µs | 14.3 min | 40 min |
-| load | 3 | 7.5 µs | 11.6 min | 33 min |
-| startup_run | 3 | 5 µs | 8.0 min | 23 min |
-| loop_src_sweep | 60 | 3 operating points and AC | 0.7 min | 19 min |
-| step | 3 | 3.6 µs | 6.2 min | 19 min |
-| startup | 6 | 6 µs and 55 µs | 4.6 min | 18 min |
-| eff | 4 | 3 µs | 5.0 min | 18 min |
-| cmp_offset | 90 | an 11-step bisection | 0.2 min | 16 min |
-| modes | 3 | 14.5 µs, converter stopped | 4.5 min | 13 min |
-| loop_snk_sweep | 60 | 3 operating points and AC | 0.5 min | 12 min |
-| ldo_dc | 60 | 2 operating points | 0.5 min | 11 min |
+| psrr_centre | 3 | 3.2 µs of cr_conv, then 9 µs | 20.0 min | 58 min |
+| psrr | 3 | 9 µs | 16.3 min | 49 min |
+| load | 3 | 7.5 µs | 13.7 min | 39 min |
+| testmode | 3 | 16.3 µs, sequencer co-simulated | 13.0 min | 38 min |
+| startup_run | 3 | 5 µs | 8.1 min | 23 min |
+| startup | 6 | 6 µs and 55 µs | 5.5 min | 23 min |
+| loop_src_sweep | 60 | 3 operating points and AC | 0.9 min | 23 min |
+| eff | 4 | 3 µs | 5.7 min | 22 min |
+| step | 3 | 3.6 µs | 7.4 min | 22 min |
+| cmp_offset | 90 | an 11-step bisection | 0.3 min | 21 min |
+| iq | 1 | 3.5 µs beside the kit-cell sequencer | 20.4 min | 20 min |
+| model | 3 | five block runs, then 2.5 µs | 6.2 min | 17 min |
+| modes | 3 | 14.5 µs, converter stopped | 5.9 min | 16 min |
+| loop_snk_sweep | 60 | 3 operating points and AC | 0.8 min | 15 min |
+| ldo_dc | 60 | 2 operating points | 0.7 min | 15 min |
 | noload | 3 | 8 µs, converter stopped | 3.2 min | 9 min |
-| iq | 1 | 2.5 µs, converter stopped | 1.0 min | 1 min |
-| loop_src | 6 | operating point and AC | 0.1 min | 1 min |
-| loop_snk | 6 | operating point and AC | 0.1 min | 0 min |
-| all | 314 | | | 285 min |
+| flow | 1 | the OpenROAD flow on 8 cores | 2.9 min | 3 min of wall time |
+| loop_src, loop_snk | 12 | operating point and AC | 0.2 min | 2 min |
+| seq_bench | 1 | Icarus | 0.0 min | 0 min |
+| all | 322 | | | 416 min |
 
-That CI run took 2179 s of wall time and 286 CPU-minutes in all (as .ci/run prints them), against the
-30 minutes and about 200 CPU-minutes it aims at (signoff/pending). A run alone takes about half its time
-here, so a 2-core machine should need about 80 to 90 minutes. Before the start-up bench began its clock at
-the end of the ramp, the 50 µs ramp at ff_hot had not finished in 20 minutes.
+The faults then took 1306 s of wall time: the sink_enable_net fault reruns testmode at three corners
+(21.8 min), cfly_tenth the eff bench at three corners (9.3 min), and seq_verdict_order the sequencer bench.
+That CI run took 4506 s of wall time and 465 CPU-minutes in all (as .ci/run prints them), against the 30
+minutes and about 200 CPU-minutes it aims at (signoff/pending). A machine with 2 cores would need about
+four hours, beyond CI's limit of two. Before the start-up bench began its clock at the end of the ramp, the
+50 µs ramp at ff_hot had not finished in 20 minutes.

@@ -243,7 +243,8 @@ Each strobe draws about 1 mA from VIN for 1 ns, so about 1 pF of NMOS gate decou
 With no load and the converter stopped, the core draws its OTA tail (10 µA), INV_P's source (16 µA) and
 INV_N's source (40 µA), less what the idle stage's state takes off. With VOUT held at 0.55 V the core draws
 54 µA at tt, 35 µA at ss_cold and 84 µA at ff_hot (blk_ldo). The bias draws 2 µA and the decap leaks 2.5 µA
-at tt. The iq row judges the whole regulator at tt: 55.5 µA against 80 µA.
+at tt. The iq row judges cr_ip at tt, with the sequencer parked in END as kit-cell transistors and its
+clock running into the ICG: 61.1 µA against 80 µA (55.5 µA on cr_top before the sequencer was added).
 
 ## 7 Model
 

@@ -156,11 +156,14 @@ The testmode bench (benches/testmode.sp) runs the production test on cr_ip as th
 sequencer runs there as its RTL, compiled by Icarus (`make seq_vvp`) and co-simulated in ngspice (d_cosim).
 Its inputs switch at mid-rail, and its outputs change 150 ps after their cause with 100 ps edges. RST_N is
 released at 40 ns, and TEST_EN rises at 0.2 µs with the converter running from its initial state. The
-tester decodes STATE into the loads of section 1 with 1 ns edges. TEST_EN falls at 16 µs, 1.6 µs into END,
+tester decodes STATE into the loads of section 1 with 1 ns edges and applies each 100 ns after STATE
+changes, the longest lag that section 1 allows, and a further 20 µA stands for the quiet always-on domain
+throughout. TEST_EN falls at 16 µs, 1.6 µs into END,
 and the run ends 0.3 µs later with the converter running again. The bench prints the sequencer's own PASS
 and WORD just before TEST_EN falls, and reads CONV_EN, SRC_EN, SNK_EN, CLK_CMP and the result again at the
-end of the run. The figures at each corner are given in the table below. Each VOUT figure is an average
-over two converter periods.
+end of the run. The figures at each corner are given in the table below, from the `signoff run
+signoff/cumreg.toml` of `.ci/run` (the strobe levels from each run's testmode.txt). Each VOUT figure before
+and after TEST_EN falls is an average over two converter periods.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -170,13 +173,13 @@ over two converter periods.
 | strobes on CLK_CMP | 4 | 4 | 4 |
 | CONV_EN high after TEST_EN falls | 40 ns | 40 ns | 40 ns |
 | normal mode and result kept at the end | yes | yes | yes |
-| VOUT at the four strobes | 0.547, 0.552, 0.628, 0.391 V | 0.547, 0.553, 0.634, 0.346 V | 0.547, 0.553, 0.617, 0.389 V |
-| VOUT before TEST_EN falls (LDO alone) | 0.5548 V | 0.5590 V | 0.5532 V |
-| VOUT at the end (converter running) | 0.5557 V | 0.5521 V | 0.5577 V |
-| run time, one thread | 8.0 min | 9.0 min | 9.0 min |
+| VOUT at the four strobes | 0.547, 0.554, 0.619, 0.375 V | 0.547, 0.555, 0.624, 0.308 V | 0.547, 0.554, 0.608, 0.376 V |
+| VOUT before TEST_EN falls (LDO alone) | 0.5550 V | 0.5599 V | 0.5533 V |
+| VOUT at the end (converter running) | 0.5559 V | 0.5523 V | 0.5578 V |
+| run time, one thread, eight runs side by side | 13.0 min | 12.5 min | 12.8 min |
 
 In END the LDO brings VOUT back from the OFF level with an overshoot to at most 0.593 V, and VOUT is within
-10 mV of 0.55 V 1.1 µs (tt), 1.5 µs (ss_cold) and 1.0 µs (ff_hot) after DONE. Any XSPICE device lowers
+10 mV of 0.55 V 1.2 µs (tt), 1.5 µs (ss_cold) and 1.0 µs (ff_hot) after DONE (same runs). Any XSPICE device lowers
 ngspice's trtol from 7 to 1, so the deck sets xtrtol back to 7.
 
 The iq bench (benches/iq.sp) runs cr_ip with the sequencer's kit-cell netlist (`make seq_netlist`) as
