@@ -57,8 +57,8 @@ The other project rows (the sink-edge undershoot, start-up with the converter ru
 output and the test-mode states on cr_top) are met at every corner too, and the four planted faults are
 caught (doc/datasheet.md sections 4 and 6). The drawn core alone (`signoff run signoff/cr_ldo_core.toml`)
 and the whole regulator (`signoff run signoff/cumreg.toml`) both end SIGNOFF PASS. The whole of `.ci/run`
-took 75 minutes of wall time and 465 CPU-minutes on 8 cores, against the 30 minutes and about 200
-CPU-minutes that CI aims at.
+took 66 and 75 minutes of wall time and 402 and 465 CPU-minutes on 8 cores in two clean-clone runs,
+against the 30 minutes and about 200 CPU-minutes that CI aims at.
 
 CI prints signoff/pending, which now holds only budgets of the design that no row gates
 (doc/datasheet.md section 9).

@@ -318,7 +318,7 @@ row gates them.
 | INV_N output pole at 0.25 mA, ss, −20 °C, 1.32 V | 29.6 MHz | 30 MHz |
 | one full-regulator transient | 5 to 8 min of one thread | 4 min |
 | testmode and iq runs | 12 to 13 min a corner, 20 min (in CI) | 4 min |
-| CI on 8 cores | 75 min, 465 CPU-minutes | 30 min and about 200 CPU-minutes |
+| CI on 8 cores | 66 to 75 min, 402 to 465 CPU-minutes | 30 min and about 200 CPU-minutes |
 
 The test comparator is not drawn, so its rows simulate its schematic. The sequencer is placed and routed
 by the flow, but its runs in ngspice use its RTL (testmode) and its kit-cell netlist without wires (iq). Load-aware phase gating, which would lift the light-load efficiency, is later work, and

@@ -124,7 +124,8 @@ thread each). Running eight at once roughly doubles each run's time against a ru
 
 The faults then took 1306 s of wall time: the sink_enable_net fault reruns testmode at three corners
 (21.8 min), cfly_tenth the eff bench at three corners (9.3 min), and seq_verdict_order the sequencer bench.
-That CI run took 4506 s of wall time and 465 CPU-minutes in all (as .ci/run prints them), against the 30
-minutes and about 200 CPU-minutes it aims at (signoff/pending). A machine with 2 cores would need about
+That CI run took 4506 s of wall time and 465 CPU-minutes in all (as .ci/run prints them), and the next
+clean-clone run, of commit c18f7a5, 3964 s and 402 CPU-minutes, against the 30 minutes and about 200
+CPU-minutes that CI aims at (signoff/pending). A machine with 2 cores would need three and a half to
 four hours, beyond CI's limit of two. Before the start-up bench began its clock at the end of the ramp, the
 50 µs ramp at ff_hot had not finished in 20 minutes.
