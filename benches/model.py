@@ -457,12 +457,9 @@ def ldo_params(folder, vin, tag, header, netlist):
             "src_pole": poles["src"], "snk_pole": poles["snk"], "curves": curves}
 
 
-def node_deck(header, netlist, vdd):
-    """cr_top parked, pass devices off, VOUT held at 0.55 V: its capacitance and DC load."""
-    return head("node: VOUT of cr_top, converter parked", header, netlist, ("cells/cr_conv.sp", "cells/cr_top.sp")) + f"""
-vsup   vin_src  0        {vdd}
-rvin   vin_src  vin      1
-vclk   clk_src  0        0
+def top_sources(vdd):
+    """The stopped cr_top's held clock, enables, reference, windows and bench decap."""
+    return f"""vclk   clk_src  0        0
 rclk   clk_src  clk      50
 vlow   low_src  0        0
 rlow   low_src  low      50
@@ -475,7 +472,15 @@ rwlo   wlo_src  vwin_lo  1k
 vwhi   whi_src  0        0.575
 rwhi   whi_src  vwin_hi  1k
 cbench vout     0        200p
-xtop   vin 0 vout vout vref clk low en en en en low low low vwin_lo vwin_hi above_lo below_hi cr_top
+"""
+
+
+def node_deck(header, netlist, vdd):
+    """cr_top parked, pass devices off, VOUT held at 0.55 V: its capacitance and DC load."""
+    return head("node: VOUT of cr_top, converter parked", header, netlist, ("cells/cr_conv.sp", "cells/cr_top.sp")) + f"""
+vsup   vin_src  0        {vdd}
+rvin   vin_src  vin      1
+{top_sources(vdd)}xtop   vin 0 vout vout vref clk low en en en en low low low vwin_lo vwin_hi above_lo below_hi cr_top
 vvo    vout     0        dc 0.55 ac 1
 .control
 op
@@ -497,20 +502,7 @@ def noise_deck(header, netlist, vdd):
 .options sparse
 vsup   vin_src  0        dc {vdd} ac 1
 rvin   vin_src  vin      1
-vclk   clk_src  0        0
-rclk   clk_src  clk      50
-vlow   low_src  0        0
-rlow   low_src  low      50
-ven    en_src   0        {vdd}
-ren    en_src   en       50
-vvref  vref_src 0        0.55
-rvref  vref_src vref     1k
-vwlo   wlo_src  0        0.525
-rwlo   wlo_src  vwin_lo  1k
-vwhi   whi_src  0        0.575
-rwhi   whi_src  vwin_hi  1k
-cbench vout     0        200p
-xtop   vin 0 vout fb vref clk low en en en en en en low vwin_lo vwin_hi above_lo below_hi cr_top
+{top_sources(vdd)}xtop   vin 0 vout fb vref clk low en en en en en en low vwin_lo vwin_hi above_lo below_hi cr_top
 vfb    vout     fb       0
 iload  vout     0        1m
 .control
