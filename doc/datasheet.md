@@ -256,7 +256,7 @@ stopped, and nine loss terms that give the efficiency. doc/sizing.md section 7 h
 
 The model bench (`model`, a command bench of signoff/cumreg.toml) takes every parameter from five block
 runs at the corner it runs at: the converter cell (Cfly, plate fractions, switch resistances), a drive run
-(dead time, phase lead, gate charge, control current), the output node (C_node and its leakage), the LDO
+(dead time, driver skew, gate charge, control current), the output node (C_node and its leakage), the LDO
 core (gain, thresholds, pass-device transfer, gm1, R_z, C_c) and the inverter poles. It then runs cr_top
 for 2.5 µs at 1 mA with four phases and compares the model's ripple with the transistors' over the last
 four switching periods. Its figures in the `signoff run` of section 4 are given in the table below.
@@ -274,7 +274,8 @@ four switching periods. Its figures in the `signoff run` of section 4 are given 
 | phase margin running, source / sink, model | 86.0 / 76.0° | 84.6 / 76.1° | 83.6 / 75.2° |
 
 At ss_cold the converter carries only its back-flow of about 0.15 mA, so the ripple there is set by the
-drivers' edges, which the model carries as measured gate couplings and the lead of P1B and P2B.
+drivers' edges, which the model carries as each gate's measured capacitance to the plates and VOUT and
+the skew of P1B and P2B ahead of P1 and P2.
 
 The model's phase margins are 4 to 7° above the loop benches' because it leaves out the OTA's mirror pole.
 At ss_cold it reads the transmission gates' resistance at 0.55 V and gives 78 Ω of output resistance

@@ -169,8 +169,8 @@ signoff/cumreg.toml BENCH --corner C`, or a scratch deck where named).
     fitted to the samples themselves would tilt with the sawtooth and take up to a quarter of it.
 47. **The model's ripple at ss_cold was 0.041 mV against 0.116 mV on transistors** (first model bench
     run). Cause: at 1.08 V the converter carries only 0.15 mA of back-flow, and the driver edges set the
-    ripple. P2B leads P2 by 0.12 ns, so phase 2 opens through S3's PMOS alone with the top plate at VIN
-    (4.8 mA), and each gate couples 20 to 170 fF into the plates and VOUT. Fix: the lead (drive run), the
+    ripple. P2B switches 0.12 ns before P2 (driver skew), so phase 2 opens through S3's PMOS alone with the top plate at VIN
+    (4.8 mA), and each gate has 20 to 170 fF to the plates and VOUT. Fix: the skew (drive run), the
     PMOS's chord resistance from VIN and each gate's capacitances (cell run) are model parameters: 0.103 mV
     (−11 %). At tt they moved the model from 1.004 to 1.065 mV against 1.066 mV.
 48. **`import model` in the bench found the bench itself.** Cause: benches/model.py and the package

@@ -281,7 +281,7 @@ periodic state directly. Cell k runs a quarter period after cell k − 1, so cel
 complementary, and with fewer phases the cells are enabled in the order 0, 1, 2, 3 and the rest stay parked.
 
 Two details of the drivers are part of the network, because at ss_cold, where the converter carries only
-about 0.15 mA of back-flow, they set most of the ripple. P1B and P2B lead P1 and P2 by t_skew, so phase 2
+about 0.15 mA of back-flow, they set most of the ripple. P1B and P2B switch t_skew before P1 and P2, so phase 2
 opens through the PMOS half of S3 alone while the top plate is still near VIN (R_S3,lead). Each gate edge
 also moves charge into the plates and VOUT through the gate's capacitance to them. Without the two details
 the model gave 0.041 mV at ss_cold against 0.116 mV on transistors, and with them 0.103 mV. At tt they add
