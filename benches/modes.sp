@@ -6,13 +6,14 @@
 .include benches/conv_ic.inc
 
 *---- State schedule ------------------------------------------------------------
-* Each dwell is at least about twice what its state needs at C_node = 8.5-9 nF
-* (settling, or the exit from the window), as the sequencer's counts will be. The
-* both-off dwells are bounded so that VOUT keeps clear of 0 and 0.8 V down to 5 nF.
-.param t_snk     = 1.5u     ; SRC from the start
-.param t_off_src = 3.5u
-.param t_off     = 10.5u
-.param t_end     = 14.5u
+* Each dwell is about what the sequencer's count gives, so each state starts from
+* the level the one before leaves. The tester's load follows each state change
+* 100 ns late, and the always-on domain draws its 20 uA throughout.
+.param t_snk     = 1.6u     ; SRC from the start
+.param t_off_src = 3.2u
+.param t_off     = 6.3u
+.param t_end     = 10.1u
+.param t_lag     = 100n     ; tester load after a state change
 .param t_edge    = 100p     ; enable edges
 .param t_load    = 1n       ; load edges
 .param t_strobe  = 40n      ; strobe rises this long before each state ends
@@ -32,12 +33,17 @@ vsup  vin_src  0   {vdd}
 vfb   vout     fb  0
 vml   vout     vl  0
 
-* SRC sinks 1 mA, SNK sources 0.5 mA, OFF_SRC sources 0.1 mA, OFF sinks 0.5 mA
-iload vl  0  pwl(0 1m  {t_snk} 1m  {t_snk+t_load} -0.5m
-+                {t_off_src} -0.5m  {t_off_src+t_load} -0.1m
-+                {t_off} -0.1m  {t_off+t_load} 0.5m)
+* SRC sinks 1 mA, SNK sources 0.5 mA, OFF_SRC sources 0.25 mA, OFF sinks 0.5 mA
+iload vl  0  pwl(0 1m  {t_snk+t_lag} 1m  {t_snk+t_lag+t_load} -0.5m
++                {t_off_src+t_lag} -0.5m  {t_off_src+t_lag+t_load} -0.25m
++                {t_off+t_lag} -0.25m  {t_off+t_lag+t_load} 0.5m)
+idom  vl  0  20u
 
-.save v(vout) i(vml) v(clk_cmp) v(above_lo) v(below_hi)
+* State marker for the post script (0 to 3 V: SRC, SNK, OFF_SRC, OFF); it loads nothing
+vstate state 0 pwl(0 0  {t_snk} 0  {t_snk+t_edge} 1  {t_off_src} 1  {t_off_src+t_edge} 2
++                  {t_off} 2  {t_off+t_edge} 3)
+
+.save v(vout) i(vml) v(clk_cmp) v(above_lo) v(below_hi) v(state)
 
 *---- Enables and strobes -------------------------------------------------------
 * top_bench.inc holds the enables and CLK_CMP as DC sources; they are given their
@@ -68,6 +74,6 @@ let s4e = s4f + t_edge_c
 alter @vclkc[pwl] = [ 0 0  $&s1 0 $&s1r $&vdd_c $&s1f $&vdd_c $&s1e 0  $&s2 0 $&s2r $&vdd_c $&s2f $&vdd_c $&s2e 0  $&s3 0 $&s3r $&vdd_c $&s3f $&vdd_c $&s3e 0  $&s4 0 $&s4r $&vdd_c $&s4f $&vdd_c $&s4e 0 ]
 
 tran 0.5n $&t_end_c 0 2n
-wrdata modes.txt v(vout) i(vml) v(clk_cmp) v(above_lo) v(below_hi)
+wrdata modes.txt v(vout) i(vml) v(clk_cmp) v(above_lo) v(below_hi) v(state)
 .endc
 .end

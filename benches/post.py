@@ -255,11 +255,15 @@ def verdict(t, out, t_read, high):
 def modes(d):
     """Settling of SRC and SNK, the both-off ramps and their exits from the window, and the
     verdicts latched at each state's strobe."""
-    w = M.read_wrdata(os.path.join(d, "modes.txt"), ["vout", "iload", "clk", "above_lo", "below_hi"])
+    w = M.read_wrdata(os.path.join(d, "modes.txt"), ["vout", "iload", "clk", "above_lo", "below_hi", "state"])
     t, v = w["t"], w["vout"]
-    changes = [s[0] for s in M.steps(t, w["iload"], FSTEP)]
+    # states start at the bench's state marker; the tester's load follows each one late
+    changes = [s[0] for s in M.steps(t, w["state"], 0.5)]
     if len(changes) != len(MODES) - 1:
-        raise M.MeasureError(f"expected {len(MODES) - 1} state changes of the tester load, found {len(changes)}")
+        raise M.MeasureError(f"expected {len(MODES) - 1} state changes, found {len(changes)}")
+    loads = [s[0] for s in M.steps(t, w["iload"], FSTEP)]
+    if len(loads) != len(changes) or any(not a <= b < a + 0.5e-6 for a, b in zip(changes, loads)):
+        raise M.MeasureError("the tester's load does not follow each state change within 0.5 us")
     starts = [float(t[0])] + changes
     ends = changes + [float(t[-1])]
     edges, high = strobes(t, w["clk"])

@@ -264,13 +264,17 @@ def test_loops_without_files_or_with_a_garbled_one_fails(tmp_path):
 # ---- modes ----------------------------------------------------------------------
 
 def write_modes(path, word=("11", "11", "10", "01"), strobes=(1.96e-6, 4.96e-6, 8.96e-6, 10.96e-6),
-                off_src_rate=20e3, src_tail=0.03, src_offset=0.0, mid_rail=False):
+                off_src_rate=20e3, src_tail=0.03, src_offset=0.0, mid_rail=False, lag=0.1e-6):
     """SRC settles into 10 mV after 0.1 us ln 3, SNK after 0.2 us ln 4; OFF_SRC rises at 20 mV/us
-    from 0.552 V (0.585 V after 1.65 us), OFF falls at 90 mV/us (0.515 V after 1.3 us)."""
+    from 0.552 V (0.585 V after 1.65 us), OFF falls at 90 mV/us (0.515 V after 1.3 us). The state
+    marker steps at 2, 5 and 9 us and the tester's load follows `lag` later."""
     t = np.arange(0, 11e-6 + 1e-13, 1e-9)
     changes = [2e-6, 5e-6, 9e-6]
-    iload = np.interp(t, [0, 2e-6, 2.001e-6, 5e-6, 5.001e-6, 9e-6, 9.001e-6, 11e-6],
-                      [1e-3, 1e-3, -0.5e-3, -0.5e-3, -0.1e-3, -0.1e-3, 0.5e-3, 0.5e-3])
+    a, b, c = (x + lag for x in changes)
+    iload = np.interp(t, [0, a, a + 1e-9, b, b + 1e-9, c, c + 1e-9, 11e-6],
+                      [1e-3, 1e-3, -0.5e-3, -0.5e-3, -0.25e-3, -0.25e-3, 0.5e-3, 0.5e-3])
+    state = np.interp(t, [0, 2e-6, 2.0001e-6, 5e-6, 5.0001e-6, 9e-6, 9.0001e-6, 11e-6],
+                      [0, 0, 1, 1, 2, 2, 3, 3])
     v = np.empty_like(t)
     s = t < 2e-6
     v[s] = 0.55 + src_offset + src_tail * np.exp(-t[s] / 0.1e-6)
@@ -290,7 +294,7 @@ def write_modes(path, word=("11", "11", "10", "01"), strobes=(1.96e-6, 4.96e-6, 
         below[after] = 1.2 * int(word[k][1])
     if mid_rail:
         below[t >= strobes[2] + 3e-9] = 0.6
-    save(path, t, v, iload, clk, above, below)
+    save(path, t, v, iload, clk, above, below, state)
     return changes
 
 
@@ -326,6 +330,7 @@ def test_modes_wrong_word(tmp_path):
     (dict(off_src_rate=5e3), "before the off_src strobe"),                   # too slow to leave the window
     (dict(off_src_rate=-5e3), "wrong way"),                                  # a sink that leaks
     (dict(src_offset=0.012), "outside"),                                     # SRC settles 12 mV off
+    (dict(lag=0.6e-6), "does not follow"),                                   # the tester's load far behind
 ])
 def test_modes_refuses(tmp_path, kwargs, says):
     write_modes(tmp_path / "modes.txt", **kwargs)
