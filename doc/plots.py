@@ -23,8 +23,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
-sys.path.insert(0, os.path.join(ROOT, "benches"))
-import measure as M  # noqa: E402
+sys.path.insert(0, ROOT)
+from measure import waveform as M  # noqa: E402
 
 def run_params(folder):
     """Corner and parameters of a sweep folder named like ss_cold_iload_0.001_vdd_1.2."""

@@ -1,7 +1,7 @@
 # -----------------------------------------------------------------------------
 # params.py    Model parameters, their checks and their file
 # -----------------------------------------------------------------------------
-"""The model's parameters. benches/model.py takes every one from block runs at a corner and writes
+"""The model's parameters. measure/model_bench.py takes every one from block runs at a corner and writes
 them to params.json in its run folder; `python3 -m model` reads such a file and takes changes on
 the command line. A missing, unknown or garbled parameter raises ModelError."""
 import dataclasses

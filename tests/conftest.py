@@ -1,10 +1,10 @@
 # -----------------------------------------------------------------------------
-# conftest.py    Test paths to benches/, sizing/ and the cases
+# conftest.py    Test paths to the project, sizing/ and the cases
 # -----------------------------------------------------------------------------
 import os
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "sizing"))
 CASES = os.path.join(ROOT, "tests", "cases")

@@ -1,7 +1,6 @@
 # -----------------------------------------------------------------------------
 # test_model.py    The model's equations and its parameter extraction
 # -----------------------------------------------------------------------------
-import importlib.util
 import json
 import math
 import os
@@ -12,14 +11,10 @@ import numpy as np
 import pytest
 from conftest import CASES, ROOT
 
-sys.path.insert(0, ROOT)
-import model as Mo  # noqa: E402
-from model import cumreg_model as C  # noqa: E402
-
-spec = importlib.util.spec_from_file_location("model_bench", os.path.join(ROOT, "benches", "model.py"))
-B = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(B)
-M = B.M
+import model as Mo
+from measure import model_bench as B
+from measure import waveform as M
+from model import cumreg_model as C
 
 
 def base(**changes):

@@ -34,8 +34,8 @@ def write_load(path, with_source=True):
 
 
 def run_post(d):
-    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "post.py"), "load", "--dir", str(d)],
-                          capture_output=True, text=True)
+    return subprocess.run([sys.executable, "-m", "measure.post", "load", "--dir", str(d)],
+                          cwd=ROOT, capture_output=True, text=True)
 
 
 def figures(out):
@@ -101,8 +101,8 @@ def test_load_missing_waveform_fails(tmp_path):
 
 
 def run_ldo_dc(d):
-    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "post.py"), "ldo_dc", "--dir", str(d)],
-                          capture_output=True, text=True)
+    return subprocess.run([sys.executable, "-m", "measure.post", "ldo_dc", "--dir", str(d)],
+                          cwd=ROOT, capture_output=True, text=True)
 
 
 @pytest.mark.parametrize("src,snk,worst", [(-1.4, 1.2, -1.4), (1.2, -1.4, -1.4), (0.5, 3.0, 3.0), (3.0, 0.5, 3.0)])
@@ -122,8 +122,8 @@ def test_ldo_dc_bad_input_fails(tmp_path):
 
 
 def post(what, d, *extra):
-    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "post.py"), what, "--dir", str(d), *extra],
-                          capture_output=True, text=True)
+    return subprocess.run([sys.executable, "-m", "measure.post", what, "--dir", str(d), *extra],
+                          cwd=ROOT, capture_output=True, text=True)
 
 
 def save(path, t, *ys):
@@ -514,7 +514,7 @@ def test_thevenin_known_source_in_both_orders(tmp_path, first, second):
 
 
 def test_centre_vin():
-    import post as P
+    from measure import post as P
     assert P.centre_vin(1.2, 0.6, 50.0) == pytest.approx(1.2)
     # VOC 0.541 V at 1.08 V and 54.07 ohm: VOC must rise 63 mV, so VIN by twice that
     assert P.centre_vin(1.08, 0.541, 54.07) == pytest.approx(1.20614, abs=1e-5)
@@ -542,7 +542,7 @@ def test_thevenin_refuses(tmp_path):
 
 def leaf_netlist(path, skip=None, extra=""):
     """One MOS in each cell that cr_top's levels place, as signoff's $SIGNOFF_NETLIST would hold them."""
-    import psrr_centre as P
+    from measure import psrr_centre as P
     levels = {}
     for level in P.LEVELS:
         levels.update(P.subckts(os.path.join(ROOT, level)))
@@ -557,8 +557,8 @@ def leaf_netlist(path, skip=None, extra=""):
 
 
 def test_netlist_check(tmp_path):
-    import psrr_centre as P
-    import measure as M
+    from measure import psrr_centre as P
+    from measure import waveform as M
     leaves = leaf_netlist(tmp_path / "cells.spice")
     assert {"cr_sc_cell", "cr_ldo_core", "cr_decap", "cr_tcmp"} <= leaves
     assert set(P.check_netlist(tmp_path / "cells.spice")) == leaves
@@ -584,7 +584,7 @@ def sawtooth(t, pp=1e-3, drift_per_period=0.0):
 
 
 def test_switching_ripple_removes_drift_not_the_tooth():
-    import post as P
+    from measure import post as P
     t = np.arange(0, 3e-6, 0.05e-9)
     rip, plain, t0 = P.switching_ripple(t, sawtooth(t, 1e-3, 0.2e-3), float(t[-1]))
     assert rip == pytest.approx(1e-3, rel=0.02)
@@ -596,8 +596,8 @@ def test_switching_ripple_removes_drift_not_the_tooth():
 
 
 def test_switching_ripple_refuses_an_unsettled_run():
-    import post as P
-    import measure as M
+    from measure import post as P
+    from measure import waveform as M
     t = np.arange(0, 1e-6, 0.05e-9)
     with pytest.raises(M.MeasureError, match="not settled"):
         P.switching_ripple(t, sawtooth(t, 1e-3, 0.8e-3), float(t[-1]))

@@ -10,7 +10,7 @@ import pytest
 
 from conftest import CASES, ROOT
 
-import seq_bench  # noqa: E402
+from measure import seq_bench  # noqa: E402
 
 sys.path.insert(0, os.path.join(ROOT, "flow"))
 import seq_spice  # noqa: E402

@@ -12,8 +12,8 @@ NETLIST = os.path.join(CASES, "seq_state_netlist.spice")
 
 
 def seq_state(*args):
-    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "seq_state.py"), *args],
-                          capture_output=True, text=True)
+    return subprocess.run([sys.executable, "-m", "measure.seq_state", *args],
+                          cwd=ROOT, capture_output=True, text=True)
 
 
 def slave_levels(out):

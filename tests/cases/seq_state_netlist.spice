@@ -1,4 +1,4 @@
-* a three-bit corner of the sequencer in kit cells, for benches/seq_state.py
+* a three-bit corner of the sequencer in kit cells, for measure/seq_state.py
 .subckt cr_testseq VDD VSS clk rst_n conv_en state_1 state_0 word_7
 x1 state_0 gclk n10 rst_n VDD VSS sg13g2_dfrbpq_1
 x2 state_1 gclk n11 rst_n VDD VSS sg13g2_dfrbpq_1

@@ -1,13 +1,13 @@
 # -----------------------------------------------------------------------------
-# test_measure.py    Waveform measurements on signals with known answers
+# test_waveform.py    Waveform measurements on signals with known answers
 # -----------------------------------------------------------------------------
 import math
 import os
 
 import numpy as np
 import pytest
-import measure as M
 from conftest import CASES
+from measure import waveform as M
 
 
 def sine(f, amp, off=0.0, phase=0.0, t1=4e-6, n=40001):

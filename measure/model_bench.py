@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # -----------------------------------------------------------------------------
-# model.py    The model from block runs, against a transistor run
+# model_bench.py    The model from block runs, against a transistor run
 # -----------------------------------------------------------------------------
 import math
 import os
@@ -9,16 +9,13 @@ import sys
 
 import numpy as np
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-ROOT = os.path.dirname(HERE)
-# The package model/ first: psrr_centre puts benches/, which holds this script, ahead of it.
-sys.path.insert(0, ROOT)
-import model as Mo  # noqa: E402
-from model import cumreg_model as C  # noqa: E402
-sys.path.insert(0, HERE)
-import measure as M  # noqa: E402
-import post  # noqa: E402
-from psrr_centre import check_netlist, instance_of, ngspice, subckts  # noqa: E402
+import model as Mo
+from measure import post
+from measure import waveform as M
+from measure.psrr_centre import check_netlist, instance_of, ngspice, subckts
+from model import cumreg_model as C
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 VREF = 0.55                  # the bench's reference, and VOUT in the block runs
 EFF_VIN = 1.2                # the efficiency row's input

@@ -2,7 +2,7 @@
 # -----------------------------------------------------------------------------
 # post.py    Figures of the top-level benches from their waveforms
 # -----------------------------------------------------------------------------
-"""Post scripts of cumreg's top-level benches (python3 benches/post.py WHAT [--dir DIR]).
+"""Post scripts of cumreg's top-level benches (python3 -m measure.post WHAT [--dir DIR]).
 
 A figure that cannot be measured is not printed, and the script exits non-zero with the reason.
 """
@@ -12,8 +12,7 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import measure as M  # noqa: E402
+from measure import waveform as M
 
 VREF = 0.55          # the output the specification asks for
 PERIOD = 80e-9       # one full four-phase cycle of the converter (12.5 MHz)
@@ -414,7 +413,7 @@ def noload(d, window=2e-6, hysteresis=20e-6):
     print(f"crossings = {crossings(v[t >= kick[-1][0]], rest, hysteresis)}")
 
 
-# ---- Switching ripple at the end of a run (ripple_phases.sp, model.py) ---------
+# ---- Switching ripple at the end of a run (ripple_phases.sp, model_bench.py) ---
 
 def switching_ripple(t, v, t_end, periods=4):
     """Peak-to-peak of v over the last whole periods before t_end, less the drift that the
@@ -441,7 +440,7 @@ def ripple(d):
     print(f"isnk_ma = {M.average(t, w['imn'], t0, float(t[-1])) * 1e3:.4f}")
 
 
-# ---- Thevenin source of the converter alone (benches/psrr_centre.py) ------------
+# ---- Thevenin source of the converter alone (measure/psrr_centre.py) ------------
 
 def thevenin(d, window=10 * PERIOD, drift=0.2e-3):
     """Open-circuit level and output resistance from two settled load plateaus, pass devices

@@ -7,12 +7,10 @@ import re
 import subprocess
 import sys
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, HERE)
-import measure as M  # noqa: E402
-import post  # noqa: E402
+from measure import post
+from measure import waveform as M
 
-ROOT = os.path.dirname(HERE)
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LEVELS = ["cells/cr_conv.sp", "cells/cr_top.sp"]
 PSRR_DECK = "benches/psrr.sp"
 T_ON = 6e-6                      # the psrr deck's tone start; post.psrr checks it

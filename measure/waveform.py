@@ -1,7 +1,7 @@
 # -----------------------------------------------------------------------------
-# measure.py    Waveform measurements for the bench post scripts
+# waveform.py    Waveform measurements for the bench post scripts
 # -----------------------------------------------------------------------------
-"""Waveform measurements of cumreg's benches: product code, tested in tests/test_measure.py.
+"""Waveform measurements of cumreg's benches: product code, tested in tests/test_waveform.py.
 
 The decks write their waveforms with ngspice's `wrdata` (a time column before every vector). These
 functions read that file and measure averages over whole periods, peak-to-peak ripple, settling,

@@ -3,7 +3,7 @@
 # seq_state.py    Start the kit-cell sequencer in a given state
 # -----------------------------------------------------------------------------
 """Write .ic lines that start the sequencer's kit-cell netlist in a given state
-(python3 benches/seq_state.py NETLIST PREFIX NAME=VALUE ... > OUT).
+(python3 -m measure.seq_state NETLIST PREFIX NAME=VALUE ... > OUT).
 
 Every flip-flop must be set, and every NAME must set one: a flip-flop whose output is
 neither a named signal nor inverted into one, or a NAME that sets none, stops the script.
@@ -104,7 +104,7 @@ def main():
     except StateError as e:
         print(f"seq_state: {e}", file=sys.stderr)
         sys.exit(1)
-    print(f"* {len(state)} flip-flops of {netlist} set by benches/seq_state.py: " + " ".join(sys.argv[3:]))
+    print(f"* {len(state)} flip-flops of {netlist} set by measure/seq_state.py: " + " ".join(sys.argv[3:]))
     print("\n".join(ic_lines(state, prefix)))
 
 

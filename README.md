@@ -95,7 +95,8 @@ The folders hold what the table below says.
 | rtl/, tb/ | the test-mode sequencer and its self-checking Icarus bench |
 | flow/ | the sequencer through the kit's OpenROAD flow, its timing script, and the kit-cell netlist writer |
 | model/ | the regulator's model, with `python3 -m model` |
-| benches/ | plain ngspice decks, the bench around cr_top (top_bench.inc), the sequencer's co-simulation view, measure.py and post.py (the waveform measurements), and the command benches (model, psrr_centre, seq_bench) |
+| benches/ | plain ngspice decks, the bench around cr_top (top_bench.inc) and the sequencer's co-simulation view |
+| measure/ | the benches' Python, run from the project's root as `python3 -m measure.NAME`: waveform.py (the waveform measurements), post.py (the deck benches' figures), the command benches (model_bench, psrr_centre, seq_bench) and seq_state.py |
 | sizing/ | gen_tables.py draws the gm/ID, switch and inverter tables (sizing/tables/, generated, committed); tables.py reads them |
 | signoff/ | cumreg.toml and cr_ldo_core.toml with their locked limits files, pending, and crossings/ (corners for runs outside CI) |
 | tests/ | pytest; cases/ holds the inputs the project wrote, faults/ the planted faults |

@@ -159,7 +159,7 @@ signoff/cumreg.toml BENCH --corner C`, or a scratch deck where named).
     157 s in ngspice at tt. No fix in the sequencer, because every flop holds state the test needs. Its
     cost in the iq bench, where only the ICG toggles, has not been measured yet.
 
-## Model (model/, benches/model.py)
+## Model (model/, measure/model_bench.py)
 
 46. **The load bench's ripple could not be the model's reference.** Its 1 mA plateau reads 3.6 / 3.0 /
     3.8 mV (tt / ss_cold / ff_hot) while each single period holds 1.07 / 0.11 / 2.56 mV. Cause: the
@@ -175,8 +175,8 @@ signoff/cumreg.toml BENCH --corner C`, or a scratch deck where named).
     (−11 %). At tt they moved the model from 1.004 to 1.065 mV against 1.066 mV.
 48. **`import model` in the bench found the bench itself.** Cause: benches/model.py and the package
     model/ share a name, and psrr_centre, which the bench imports, puts benches/ first on the path. Fix:
-    the package is imported before psrr_centre, and the tests load the bench under another name.
-49. **The drive run's analysis grew to 4 GB and never ended.** Cause: measure.first_crossing, started
+    the bench is measure/model_bench.py in the package measure/, run as a module from the project's root.
+49. **The drive run's analysis grew to 4 GB and never ended.** Cause: waveform.first_crossing, started
     from just after a crossing, looks at the interval that holds it and returns the same crossing again.
     Fix: the bench finds every crossing of a gate in one vectorised pass.
 50. **The noise run stopped with 'no such vector onoise_spectrum'.** Cause: after `noise` the current
@@ -195,7 +195,7 @@ signoff/cumreg.toml BENCH --corner C`, or a scratch deck where named).
     tt, at 100 ns with a 2 ns step ceiling and at 140 ns with 1 ns, both on clock edges of SRC, and the
     netlist alone on a 1 ohm supply at 140 ns). Cause: not found. The netlist alone ran with
     reltol 1e-4, and with VIN through 1 mohm, but at 600 s of one thread a simulated microsecond.
-    Fix: the iq bench starts in END with the flip-flops set by .ic (benches/seq_state.py), so only the
+    Fix: the iq bench starts in END with the flip-flops set by .ic (measure/seq_state.py), so only the
     ICG toggles, and the sequence is not stepped on transistors.
 54. **The iq window did not hold still** (first iq run on cr_ip from END, tt). From its initial 0.55 V,
     VOUT slid through the dead zone at 0.28 mV/µs on the decap's leakage, and the input current rose from

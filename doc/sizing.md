@@ -249,7 +249,7 @@ clock running into the ICG: 61.1 µA against 80 µA (55.5 µA on cr_top before t
 ## 7 Model
 
 The Python model (model/) writes the regulator as the equations of this section. The model bench
-(benches/model.py) takes every parameter from block runs at the bench's corner, and `python3 -m model
+(measure/model_bench.py) takes every parameter from block runs at the bench's corner, and `python3 -m model
 params.json NAME=VALUE` (`make model`) evaluates it without a simulation.
 
 ### 7.1 Converter

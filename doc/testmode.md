@@ -186,7 +186,7 @@ The iq bench (benches/iq.sp) runs cr_ip with the sequencer's kit-cell netlist (`
 transistors. In IDLE the sequencer holds CONV_EN high and the converter runs, so the iq state (no load,
 converter stopped, clock running, sequencer idle) is END with TEST_EN still high. The run starts in END
 rather than stepping there. Its 28 flip-flops are set by .ic lines from `make seq_end`
-(benches/seq_state.py), which stops if a flip-flop or a named value is left over, and RST_N and TEST_EN are
+(measure/seq_state.py), which stops if a flip-flop or a named value is left over, and RST_N and TEST_EN are
 high from the start. The comparator latches start at the verdicts of a test with no tester load. Stepping
 through the sequence on the kit-cell netlist is out of reach. At the default reltol it stopped with
 'timestep too small' at VIN on the first clock edges of SRC. At reltol 1e-4 the netlist alone cost about
