@@ -12,7 +12,7 @@ import numpy as np
 import model as Mo
 from measure import post
 from measure import waveform as M
-from measure.psrr_centre import check_netlist, instance_of, ngspice, subckts
+from measure.runner import check_netlist, environment, instance_of, ngspice, subckts
 from model import cumreg_model as C
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -594,14 +594,7 @@ def loop_figures(p, running):
 
 
 def main():
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as e:
-        print(f"model: needs signoff's environment ({e})")
-        sys.exit(2)
+    folder, header, netlist, vdd = environment("model")
 
     try:
         cells = check_netlist(netlist)

@@ -13,6 +13,7 @@ import sys
 import numpy as np
 
 from measure import waveform as M
+from measure.runner import run_folder
 
 VREF = 0.55          # the output the specification asks for
 PERIOD = 80e-9       # one full four-phase cycle of the converter (12.5 MHz)
@@ -478,7 +479,7 @@ def main():
     p.add_argument("what", choices=["load", "ldo_dc", "eff", "psrr", "iq", "loop", "startup",
                                     "modes", "noload", "thevenin", "loops", "step", "testmode",
                                     "ripple"])
-    p.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    p.add_argument("--dir", default=run_folder())
     p.add_argument("--t-on", type=float, default=None, help="psrr: when the tone starts (s)")
     p.add_argument("--vdd", type=float, default=None, help="thevenin: the run's input, for vin_centre_v (V)")
     a = p.parse_args()

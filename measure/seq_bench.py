@@ -8,6 +8,8 @@ import subprocess
 import sys
 import tempfile
 
+from measure.runner import run_folder
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCES = ["rtl/cr_testseq.sv", "tb/cr_regulator_model.sv", "tb/cr_testseq_tb.sv"]
 CELL_MODELS = ["sg13g2_stdcell.v", "sg13g2_udp.v"]
@@ -107,7 +109,7 @@ def run(work):
 
 
 def main():
-    work = os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="seq_bench_")
+    work = run_folder(None) or tempfile.mkdtemp(prefix="seq_bench_")
     try:
         failures, x_outputs, failed = parse(run(work))
     except (OSError, BenchError) as error:

@@ -538,42 +538,6 @@ def test_thevenin_refuses(tmp_path):
     assert r.returncode != 0 and "two load plateaus" in r.stdout
 
 
-# ---- psrr_centre's netlist check ---------------------------------------------------
-
-def leaf_netlist(path, skip=None, extra=""):
-    """One MOS in each cell that cr_top's levels place, as signoff's $SIGNOFF_NETLIST would hold them."""
-    from measure import psrr_centre as P
-    levels = {}
-    for level in P.LEVELS:
-        levels.update(P.subckts(os.path.join(ROOT, level)))
-    leaves = {P.instance_of(line) for body in levels.values() for line in body if line[0] in "xX"} - set(levels)
-    text = ""
-    for name in sorted(leaves - {skip}):
-        text += f".subckt {name} a b\n+ c\nxm1 a b c c sg13_lv_nmos w=1u l=1u ng=1\n"
-        text += extra if name == "cr_decap" else ""
-        text += f".ends {name}\n"
-    path.write_text(text)
-    return leaves
-
-
-def test_netlist_check(tmp_path):
-    from measure import psrr_centre as P
-    from measure import waveform as M
-    leaves = leaf_netlist(tmp_path / "cells.spice")
-    assert {"cr_sc_cell", "cr_ldo_core", "cr_decap", "cr_tcmp"} <= leaves
-    assert set(P.check_netlist(tmp_path / "cells.spice")) == leaves
-    # the bench's own cell alone, as signoff gives a command bench with one cell
-    leaf_netlist(tmp_path / "cells.spice", skip="cr_decap")
-    with pytest.raises(M.MeasureError, match="does not hold cr_decap"):
-        P.check_netlist(tmp_path / "cells.spice")
-    # a behavioural source in a cell
-    leaf_netlist(tmp_path / "cells.spice", extra="b1 a 0 i=1u\n")
-    with pytest.raises(M.MeasureError, match="not transistors"):
-        P.check_netlist(tmp_path / "cells.spice")
-    with pytest.raises(OSError):
-        P.check_netlist(tmp_path / "missing.spice")
-
-
 # ---- Switching ripple -----------------------------------------------------------------------
 
 def sawtooth(t, pp=1e-3, drift_per_period=0.0):

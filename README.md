@@ -96,7 +96,7 @@ The folders hold what the table below says.
 | flow/ | the sequencer through the kit's OpenROAD flow, its timing script, and the kit-cell netlist writer |
 | model/ | the regulator's model, with `python3 -m model` |
 | benches/ | plain ngspice decks, the bench around cr_top (top_bench.inc) and the sequencer's co-simulation view |
-| measure/ | the benches' Python, run from the project's root as `python3 -m measure.NAME`: waveform.py (the waveform measurements), post.py (the deck benches' figures), the command benches (model_bench, psrr_centre, seq_bench) and seq_state.py |
+| measure/ | the benches' Python, run from the project's root as `python3 -m measure.NAME`: runner.py (signoff's environment, ngspice runs, the netlist check), waveform.py (the waveform measurements), post.py (the deck benches' figures), the command benches (model_bench, psrr_centre, seq_bench) and seq_state.py |
 | sizing/ | gen_tables.py draws the gm/ID, switch and inverter tables (sizing/tables/, generated, committed); tables.py reads them |
 | signoff/ | cumreg.toml and cr_ldo_core.toml with their locked limits files, pending, and crossings/ (corners for runs outside CI) |
 | tests/ | pytest; cases/ holds the inputs the project wrote, faults/ the planted faults |
