@@ -1,24 +1,39 @@
-#!/usr/bin/env python3
 # -----------------------------------------------------------------------------
-# psrr_centre.py    Rejection where the converter alone centres VOUT
+# runner.py    signoff's environment, ngspice runs and the netlist check
 # -----------------------------------------------------------------------------
 import os
 import re
 import subprocess
 import sys
+from collections import namedtuple
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, HERE)
-import measure as M  # noqa: E402
-import post  # noqa: E402
+from measure.waveform import MeasureError
 
-ROOT = os.path.dirname(HERE)
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LEVELS = ["cells/cr_conv.sp", "cells/cr_top.sp"]
-PSRR_DECK = "benches/psrr.sp"
-T_ON = 6e-6                      # the psrr deck's tone start; post.psrr checks it
 DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"}
 ELEMENTS = set("XRCDM")          # what a transistor netlist may hold
 FAILED = re.compile(r"timestep too small|simulation\(s\) aborted|^error", re.I | re.M)
+
+Run = namedtuple("Run", "folder header netlist vdd")
+
+
+# ---- signoff's environment -----------------------------------------------------
+
+def run_folder(default="."):
+    """The folder signoff runs a bench in, or default outside signoff."""
+    return os.environ.get("SIGNOFF_DIR") or default
+
+
+def environment(bench):
+    """Folder, header, netlist and supply that signoff gives a command bench. Without them the
+    bench cannot run, and it exits with 2."""
+    try:
+        return Run(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                   float(os.environ["SIGNOFF_VDD"]))
+    except (KeyError, ValueError) as e:
+        print(f"{bench}: needs signoff's environment ({e})")
+        sys.exit(2)
 
 
 # ---- Netlist check -------------------------------------------------------------
@@ -67,11 +82,11 @@ def check_netlist(netlist):
         elif name in cells:
             body = cells[name]
         else:
-            raise M.MeasureError(f"{netlist} does not hold {name}, which cr_top needs")
+            raise MeasureError(f"{netlist} does not hold {name}, which cr_top needs")
         for line in body:
             kind = line[0].upper()
             if name not in levels and kind not in ELEMENTS:
-                raise M.MeasureError(f"{name} in {netlist} is not transistors: {line[:60]}")
+                raise MeasureError(f"{name} in {netlist} is not transistors: {line[:60]}")
             if kind == "X":
                 inst = instance_of(line)
                 if inst in DEVICES:
@@ -80,7 +95,7 @@ def check_netlist(netlist):
                     todo.append(inst)
             devices += kind == "M"
     if devices == 0:
-        raise M.MeasureError(f"{netlist} holds no kit devices")
+        raise MeasureError(f"{netlist} holds no kit devices")
     return sorted(seen - set(levels))
 
 
@@ -97,80 +112,4 @@ def ngspice(folder, name, text):
     with open(os.path.join(folder, name + ".log")) as log:
         bad = FAILED.search(log.read())
     if rc != 0 or bad:
-        raise M.MeasureError(f"{name}: ngspice failed ({bad.group(0) if bad else f'exit {rc}'}), see {name}.log")
-
-
-def thevenin_deck(header, netlist, vdd):
-    # The converter alone on 2 nF settles in a tenth of the time it takes on the 9 nF of cr_top's
-    # decap; its Thevenin source is the same. VOUT starts near the 0.5 mA level (50 ohm assumed).
-    start = vdd / 2 - 0.5e-3 * 50
-    return f"""* psrr_centre thevenin: cr_conv alone, two load plateaus
-.include {header}
-.include {netlist}
-.include cells/cr_conv.sp
-.ic v(xconv.xs0.top)={start:.4f} v(xconv.xs0.bot)=0 v(xconv.xs1.top)={start:.4f} v(xconv.xs1.bot)=0
-.ic v(xconv.xs2.top)={start:.4f} v(xconv.xs2.bot)=0 v(xconv.xs3.top)={start:.4f} v(xconv.xs3.bot)=0
-.ic v(vout)={start:.4f}
-
-vsup   vin_src  0        {{vdd}}
-rvin   vin_src  vin      1
-vclk   clk_src  0        pulse(0 {{vdd}} 0 100p 100p 9.9n 20n)
-rclk   clk_src  clk      50
-vconv  conv_src 0        pwl(0 0 5n 0 5.1n {{vdd}})
-rconv  conv_src conv_en  50
-ven    en_src   0        {{vdd}}
-ren    en_src   en       50
-xconv  vin 0 vout clk conv_en en en en en cr_conv
-cout   vout     0        2n
-vml    vout     vl       0
-iload  vl       0        pwl(0 0.5m  1.6u 0.5m  1.601u 1.5m)
-
-.save v(vout) i(vml)
-.control
-tran 0.2n 3.2u 0 1n
-wrdata thevenin.txt v(vout) i(vml)
-.endc
-.end
-"""
-
-
-def psrr_deck(header, netlist, vin):
-    return f"""* psrr_centre psrr: the psrr bench at VIN = {vin:.5f} V
-.include {header}
-.include {netlist}
-.param vdd={vin:.5f}
-.include {PSRR_DECK}
-.end
-"""
-
-
-def main():
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as e:
-        print(f"psrr_centre: needs signoff's environment ({e})")
-        sys.exit(2)
-
-    try:
-        cells = check_netlist(netlist)
-        print(f"netlist: {', '.join(cells)} as transistors")
-
-        ngspice(folder, "thevenin", thevenin_deck(header, netlist, vdd))
-        voc, rout = post.thevenin(folder)
-        vin = post.centre_vin(vdd, voc, rout)
-        print(f"voc_v = {voc:.5f}")
-        print(f"rout_ohm = {rout:.3f}")
-        print(f"vin_centre_v = {vin:.5f}")
-
-        ngspice(folder, "psrr", psrr_deck(header, netlist, vin))
-        post.psrr(folder, T_ON)
-    except (M.MeasureError, OSError) as e:
-        print(f"psrr_centre: {e}")
-        sys.exit(1)
-
-
-if __name__ == "__main__":
-    main()
+        raise MeasureError(f"{name}: ngspice failed ({bad.group(0) if bad else f'exit {rc}'}), see {name}.log")
