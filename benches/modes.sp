@@ -9,10 +9,10 @@
 * Each dwell is about what the sequencer's count gives, so each state starts from
 * the level the one before leaves. The tester's load follows each state change
 * 100 ns late, and the always-on domain draws its 20 uA throughout.
-.param t_snk     = 1.6u     ; SRC from the start
+.param t_snk     = 1.0u     ; SRC from the start
 .param t_off_src = 3.2u
-.param t_off     = 6.3u
-.param t_end     = 10.1u
+.param t_off     = 6.0u
+.param t_end     = 10.2u
 .param t_lag     = 100n     ; tester load after a state change
 .param t_edge    = 100p     ; enable edges
 .param t_load    = 1n       ; load edges
