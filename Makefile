@@ -103,7 +103,7 @@ seq_vvp:
 # The iq deck starts the kit-cell netlist parked in END with no tester load behind it, so
 # every verdict reads 1. Stepping there on transistors would cost over an hour of ngspice.
 seq_end: seq_netlist
-	$(PYTHON) benches/seq_state.py build/rtl/cr_testseq.spice xip.xseq state=5 count=0 word=255 \
+	$(PYTHON) benches/seq_state.py build/rtl/cr_testseq.spice xip.xseq state=4 count=0 word=255 \
 		pass=0 done=1 test_meta=1 test_sync=1 clk_cmp=0 conv_en=0 src_en=1 snk_en=1 \
 		> build/rtl/cr_testseq_end.tmp && mv build/rtl/cr_testseq_end.tmp build/rtl/cr_testseq_end.inc
 

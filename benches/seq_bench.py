@@ -17,13 +17,17 @@ TOP = "cr_testseq_tb"
 PARTS = ["good", "lo_stuck_0", "lo_stuck_1", "hi_stuck_0", "hi_stuck_1", "leaky_sink",
          "dead_source", "dead_sink", "good_again", "good_after_reset"]
 GOOD_RUNS = ["good", "good_again", "good_after_reset"]
-ABORTS = ["abort_snk", "abort_off", "abort_strobe"]
+ABORTS = ["abort_src", "abort_snk", "abort_off_src", "abort_off", "abort_strobe"]
 RESETS = ["during", "after", "in_test", "after_test"]
+REFRESHES = ["conv_en", "src_en", "snk_en", "clk_cmp", "count", "end_conv_en", "end_src_en",
+             "end_exit"]
+PULSES = ["pulse_1", "pulse_15", "pulse_longest", "qualify_edge"]
 
 CHECKS = (["reset." + name for name in RESETS] + ["idle_quiet"]
-          + [f"{part}.{aspect}" for part in PARTS for aspect in ("sequence", "result", "exit")]
+          + ["refresh." + name for name in REFRESHES] + PULSES
+          + [f"{part}.{aspect}" for part in PARTS for aspect in ("start", "sequence", "result", "exit")]
           + [f"{part}.end_quiet" for part in GOOD_RUNS]
-          + ABORTS + [f"{name}_quiet" for name in ABORTS])
+          + ["release_at_done"] + ABORTS + [f"{name}_quiet" for name in ABORTS] + ["state_steps"])
 
 PASS_LINE = re.compile(r"PASS (\S+)")
 FAIL_LINE = re.compile(r"FAIL (\S+):(.*)")

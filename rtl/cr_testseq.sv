@@ -4,6 +4,7 @@
 `timescale 1ns/1ps
 
 module cr_testseq #(
+    parameter int QUALIFY_CYCLES = 17,
     parameter int SRC_CYCLES     = 69,
     parameter int SNK_CYCLES     = 69,
     parameter int OFF_SRC_CYCLES = 365,
@@ -24,35 +25,53 @@ module cr_testseq #(
     output logic [7:0] word
 );
 
-    localparam logic [2:0] IDLE    = 3'd0;
-    localparam logic [2:0] SRC     = 3'd1;
-    localparam logic [2:0] SNK     = 3'd2;
-    localparam logic [2:0] OFF_SRC = 3'd3;
-    localparam logic [2:0] OFF     = 3'd4;
-    localparam logic [2:0] END     = 3'd5;
+    // STATE steps one bit at a time around IDLE-SRC-SNK-OFF_SRC-OFF-END. An abort
+    // from SNK or OFF hops through EXIT, and one from OFF_SRC, the code opposite
+    // IDLE, through EXIT_OFF_SRC and END, so that the tester never reads a code
+    // between two states.
+    localparam logic [2:0] IDLE         = 3'b000;
+    localparam logic [2:0] SRC          = 3'b001;
+    localparam logic [2:0] SNK          = 3'b011;
+    localparam logic [2:0] OFF_SRC      = 3'b111;
+    localparam logic [2:0] OFF          = 3'b110;
+    localparam logic [2:0] END          = 3'b100;
+    localparam logic [2:0] EXIT         = 3'b010;
+    localparam logic [2:0] EXIT_OFF_SRC = 3'b101;
 
     localparam logic [7:0] GOOD_WORD = 8'b11_11_10_01;
+    localparam logic [8:0] QUALIFIED = 9'(1 - QUALIFY_CYCLES);
 
     logic       gclk;
     logic       clock_on;
+    logic       idle_parked;
+    logic       end_parked;
     logic       test_meta;
     logic       test_sync;
     logic [8:0] count;
     logic [8:0] dwell;
+    logic       testing;
     logic       stepping;
     logic       state_end;
     logic       start;
+    logic       reload;
     logic [2:0] next_state;
+
+    assign testing  = (state == SRC) || (state == SNK) || (state == OFF_SRC) || (state == OFF);
+    assign stepping = (state != IDLE) && (state != END);
 
     //---- Clock gate ----------------------------------------------------------
     // The raw test_en reaches the gate so that the synchroniser gets its first
-    // edges. Whenever test_en moves, every flop but test_meta already holds its
-    // next value, so a runt edge from a late gate change can upset only the
-    // synchroniser.
-    assign stepping = (state != IDLE) && (state != END);
-    assign clock_on = stepping
-                   || ((state == IDLE) && (test_en || test_meta || test_sync))
-                   || ((state == END) && !(test_en && test_meta && test_sync));
+    // edges. Whenever the gate is shut, every flop but test_meta already holds
+    // its next value, so a runt edge from a late gate change can upset only the
+    // synchroniser. The gate also opens while a held output or the counter
+    // differs from its parked value, which rewrites an upset flop.
+    assign idle_parked = !test_en && !test_meta && !test_sync && (count == 9'd0)
+                      && ({conv_en, src_en, snk_en, clk_cmp} == 4'b1110);
+    assign end_parked  = test_en && test_meta && test_sync && done
+                      && ({conv_en, src_en, snk_en, clk_cmp} == 4'b0110);
+    assign clock_on    = stepping
+                      || ((state == IDLE) && !idle_parked)
+                      || ((state == END) && !end_parked);
 
     sg13g2_lgcp_1 clock_gate (.GCLK(gclk), .CLK(clk), .GATE(clock_on));
 
@@ -62,26 +81,34 @@ module cr_testseq #(
         else        {test_sync, test_meta} <= {test_meta, test_en};
 
     //---- Next state ----------------------------------------------------------
-    assign state_end = stepping && (count == 9'd0);
-    assign start     = (state == IDLE) && test_sync;
+    // IDLE counts test_sync down from zero, wrapping through 511, and starts on
+    // the last of QUALIFY_CYCLES samples in a row. Zero then stays the parked
+    // count, which every flop of the counter resets to. END without DONE was
+    // reached by an abort.
+    assign state_end = testing && (count == 9'd0);
+    assign start     = (state == IDLE) && test_sync && (count == QUALIFIED);
 
     always_comb begin
         next_state = state;
         case (state)
-            IDLE:    if (test_sync) next_state = SRC;
-            SRC:     if (state_end) next_state = SNK;
-            SNK:     if (state_end) next_state = OFF_SRC;
-            OFF_SRC: if (state_end) next_state = OFF;
-            OFF:     if (state_end) next_state = END;
-            END:     next_state = END;
-            default: next_state = IDLE;
+            IDLE:         if (start)          next_state = SRC;
+            SRC:          if (!test_sync)     next_state = IDLE;
+                          else if (state_end) next_state = SNK;
+            SNK:          if (!test_sync)     next_state = EXIT;
+                          else if (state_end) next_state = OFF_SRC;
+            OFF_SRC:      if (!test_sync)     next_state = EXIT_OFF_SRC;
+                          else if (state_end) next_state = OFF;
+            OFF:          if (!test_sync)     next_state = EXIT;
+                          else if (state_end) next_state = END;
+            END:          if (!test_sync || !done) next_state = IDLE;
+            EXIT:         next_state = IDLE;
+            EXIT_OFF_SRC: next_state = END;
         endcase
-        if (!test_sync) next_state = IDLE;
     end
 
-    //---- State and dwell counter ---------------------------------------------
-    // The counter is loaded on entry and counts down to zero on the state's
-    // last cycle.
+    //---- Dwell and qualifying counter ----------------------------------------
+    // Loaded on entry to a state, and in IDLE whenever test_sync is low. It ends
+    // a test state at zero and the qualification at QUALIFIED.
     always_comb begin
         case (next_state)
             SRC:     dwell = 9'(SRC_CYCLES - 1);
@@ -92,26 +119,31 @@ module cr_testseq #(
         endcase
     end
 
+    assign reload = (next_state != state) || ((state == IDLE) && !test_sync);
+
     always_ff @(posedge gclk or negedge rst_n)
         if (!rst_n) begin
             state <= IDLE;
             count <= '0;
         end else begin
             state <= next_state;
-            count <= (next_state != state) ? dwell : count - (stepping ? 9'd1 : 9'd0);
+            count <= reload ? dwell : count - ((testing || (state == IDLE)) ? 9'd1 : 9'd0);
         end
 
     //---- Enables -------------------------------------------------------------
     // Registered, so that the analog never sees a decode glitch of the state.
+    // END keeps the converter stopped only when it follows OFF; an abort passing
+    // through it already has the IDLE enables.
     always_ff @(posedge gclk or negedge rst_n)
         if (!rst_n) begin
             conv_en <= 1'b1;
             src_en  <= 1'b1;
             snk_en  <= 1'b1;
         end else begin
-            conv_en <= (next_state == IDLE);
-            src_en  <= (next_state == IDLE) || (next_state == SRC) || (next_state == END);
-            snk_en  <= (next_state == IDLE) || (next_state == SNK) || (next_state == END);
+            conv_en <= (next_state == IDLE) || (next_state == EXIT) || (next_state == EXIT_OFF_SRC)
+                    || (state == EXIT_OFF_SRC);
+            src_en  <= (next_state != SNK) && (next_state != OFF_SRC) && (next_state != OFF);
+            snk_en  <= (next_state != SRC) && (next_state != OFF_SRC) && (next_state != OFF);
         end
 
     //---- Strobe and verdicts -------------------------------------------------
@@ -120,7 +152,7 @@ module cr_testseq #(
     // Every count must therefore be 3 to 512.
     always_ff @(posedge gclk or negedge rst_n)
         if (!rst_n) clk_cmp <= 1'b0;
-        else        clk_cmp <= stepping && test_sync && (count == 9'd2);
+        else        clk_cmp <= testing && test_sync && (count == 9'd2);
 
     always_ff @(posedge gclk or negedge rst_n)
         if (!rst_n) begin

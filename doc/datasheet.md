@@ -194,16 +194,18 @@ states are listed in the table below with the verdict pair {ABOVE_LO, BELOW_HI} 
 
 | state | STATE | cycles at 50 MHz | SRC_EN | SNK_EN | tester on VOUT | verdicts | what it proves |
 |---|---|---|---|---|---|---|---|
-| SRC | 1 | 69 | 1 | 0 | sinks 1 mA | 11 | the source device regulates |
-| SNK | 2 | 69 | 0 | 1 | sources 0.5 mA | 11 | the sink device regulates |
-| OFF_SRC | 3 | 365 | 0 | 0 | sources 0.1 mA | 10 | nothing sinks with both off |
-| OFF | 4 | 205 | 0 | 0 | sinks 0.5 mA | 01 | nothing sources with both off |
-| END | 5 | | 1 | 1 | nothing | | the LDO holds VOUT until TEST_EN falls |
+| SRC | 001 | 69 | 1 | 0 | sinks 1 mA | 11 | the source device regulates |
+| SNK | 011 | 69 | 0 | 1 | sources 0.5 mA | 11 | the sink device regulates |
+| OFF_SRC | 111 | 365 | 0 | 0 | sources 0.1 mA | 10 | nothing sinks with both off |
+| OFF | 110 | 205 | 0 | 0 | sinks 0.5 mA | 01 | nothing sources with both off |
+| END | 100 | | 1 | 1 | nothing | | the LDO holds VOUT until TEST_EN falls |
 
 CONV_EN is low from the first state to END. A good part gives WORD = 11 11 10 01 and PASS = 1, and DONE
-rises 14.2 µs after TEST_EN. When TEST_EN falls the sequencer returns to IDLE within three clock edges and
-the converter runs again. WORD, DONE and PASS keep their values until the next test. Each count is twice
-the longest settling or window exit of its state at the three corners (doc/testmode.md section 2).
+rises 14.2 µs after TEST_EN. The test starts only after TEST_EN has been read high on 17 clock edges in a
+row, so a pulse shorter than 16 periods changes nothing. STATE changes one bit at a time (doc/testmode.md
+section 4). When TEST_EN falls the converter, source and sink are on again from the third clock edge and
+STATE reads IDLE (000) by the fifth. WORD, DONE and PASS keep their values until the next test. Each count
+is twice the longest settling or window exit of its state at the three corners (doc/testmode.md section 2).
 
 The test holds only under two conditions of use. The always-on domain must be held off VOUT, or draw less
 than 20 µA, while TEST_EN is high, because OFF_SRC at ff_hot rises by only 85 µA into 9.4 nF. The tester

@@ -213,3 +213,20 @@ signoff/cumreg.toml BENCH --corner C`, or a scratch deck where named).
     towards 0.55 V, so the leak reads 11 11 01 01 and the dead source 01 01 11 01.
 56. **OFF's count was short of twice its exit time** (review C7). Cause: the exit time came from the modes
     bench, whose OFF_SRC dwell of 7 µs ends lower than the sequencer's 7.3 µs. Fix: 205 cycles (4.1 µs).
+
+## Test-mode sequencer, second cut (refresh, qualification, Gray STATE)
+
+57. **`make seq_end` stopped: 'x141: its output n35 is no named signal, nor inverted into one'.** Cause:
+    the first qualifying counter reset to 16, so Yosys gave count[4] a reset flop with an inverter behind
+    it, and the inverter's output lost the name count_4. Fix: IDLE counts the samples down from zero,
+    wrapping through 511, so the counter resets to zero and its flops keep their names (155 cells, still
+    28 flops).
+58. **A `case` on a string in a bench task stopped vvp** ('%cmp/u operand width mismatch', seq_bench).
+    Cause: Icarus 13 miscompiles a case whose items are string literals. Fix: the upset task picks its
+    flop by number.
+59. **The upsets in END ran while the next test was still qualifying** (refresh.end_conv_en failed, back
+    after 1000 edges). Cause: the bench waited for DONE alone, which the previous test had left high.
+    Fix: it waits for END with DONE high.
+60. **A CONV_EN dip on the OFF_SRC abort route passed the bench** (seq_bench on a copy whose END hop
+    stopped the converter for one cycle). Cause: the exit check looked only for the first edge in normal
+    mode. Fix: once normal mode is reached it must hold until STATE reads IDLE.

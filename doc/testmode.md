@@ -60,27 +60,34 @@ the return to normal mode are shown on cr_ip in section 6.
 
 cr_testseq (rtl/cr_testseq.sv) runs the sequence from the 50 MHz clock. TEST_EN passes a two-flop
 synchroniser, and the state register, one down-counter and the result registers all run from a clock gated
-by a kit ICG (sg13g2_lgcp_1). The gate opens while the sequencer steps and whenever TEST_EN, or either
-synchroniser flop, disagrees with the state. In IDLE (normal mode) and in END it is closed, so only the ICG
-toggles. RST_N clears every flop asynchronously and puts every output at its IDLE value.
+by a kit ICG (sg13g2_lgcp_1). RST_N clears every flop asynchronously and puts every output at its IDLE
+value.
 
-The states, their codes on STATE and the outputs in each are listed in the table below. STATE is the
-tester's load select.
+The states, their codes on STATE[2:0] and the outputs in each are listed in the table below. STATE is the
+state register itself and the tester's load select.
 
 | state | STATE | cycles | CONV_EN | SRC_EN | SNK_EN | tester on VOUT |
 |---|---|---|---|---|---|---|
-| IDLE | 0 | | 1 | 1 | 1 | off |
-| SRC | 1 | 69 | 0 | 1 | 0 | sinks 1 mA |
-| SNK | 2 | 69 | 0 | 0 | 1 | sources 0.5 mA |
-| OFF_SRC | 3 | 365 | 0 | 0 | 0 | sources 0.1 mA |
-| OFF | 4 | 205 | 0 | 0 | 0 | sinks 0.5 mA |
-| END | 5 | | 0 | 1 | 1 | off |
+| IDLE | 000 | | 1 | 1 | 1 | off |
+| SRC | 001 | 69 | 0 | 1 | 0 | sinks 1 mA |
+| SNK | 011 | 69 | 0 | 0 | 1 | sources 0.5 mA |
+| OFF_SRC | 111 | 365 | 0 | 0 | 0 | sources 0.1 mA |
+| OFF | 110 | 205 | 0 | 0 | 0 | sinks 0.5 mA |
+| END | 100 | | 0 | 1 | 1 | off |
+| EXIT | 010 | 1 | 1 | 1 | 1 | off |
+| EXIT_OFF_SRC | 101 | 1 | 1 | 1 | 1 | off |
 
 The cycle counts are parameters (SRC_CYCLES, SNK_CYCLES, OFF_SRC_CYCLES, OFF_CYCLES), each from 3 to 512.
-SRC is entered on the third clock edge after TEST_EN rises. CLK_CMP is high for the second-last cycle of
-each stepping state, and the verdict pair {ABOVE_LO, BELOW_HI} is stored on the state's last edge, one
-clock period after the strobe falls. The enables are registered, so a change of state reaches the analog
-without decode glitches.
+CLK_CMP is high for the second-last cycle of each test state, and the verdict pair {ABOVE_LO, BELOW_HI}
+is stored on the state's last edge, one clock period after the strobe falls. The enables are registered,
+so a change of state reaches the analog without decode glitches.
+
+The codes form a Gray cycle, so STATE changes one bit at each step and a tester sampling at its own time
+reads either the old state or the new one. A test runs IDLE, SRC, SNK, OFF_SRC, OFF and END, and END
+returns to IDLE in one step. An abort cannot do so from every state, because SNK and OFF are two bits from
+IDLE and OFF_SRC three. SNK and OFF therefore return through EXIT, and OFF_SRC through EXIT_OFF_SRC and
+END, one clock period in each. The tester decodes neither hop as a load. END reached this way has DONE low
+and passes straight on to IDLE, with the IDLE enables throughout the route.
 
 The result outputs are given in the table below.
 
@@ -93,11 +100,26 @@ The result outputs are given in the table below.
 | DONE | set on entering END |
 | PASS | set on entering END when the six stored bits and the OFF pair taken on that edge read 11 11 10 01 |
 
-WORD, DONE and PASS are cleared when a test starts. END holds SRC_EN and SNK_EN high with the converter
-stopped, so the LDO holds VOUT until TEST_EN falls. When TEST_EN falls, in END or partway through any state,
-the sequencer returns to IDLE within three clock edges with CONV_EN, SRC_EN and SNK_EN high and CLK_CMP
-low. WORD, DONE and PASS keep their values until the next test starts, so an aborted test leaves DONE low
-and the pairs latched so far in WORD.
+A test starts only once TEST_EN has been read high on QUALIFY_CYCLES = 17 clock edges in a row. In IDLE
+the down-counter counts these samples and is reloaded whenever the synchronised TEST_EN reads low. A TEST_EN
+pulse shorter than 16 clock periods is sampled at most 16 times and changes nothing, including DONE, PASS
+and WORD, while a pulse of 17 periods or more starts the test. SRC is entered on the 19th clock edge after
+TEST_EN rises (QUALIFY_CYCLES + 2), 360 to 380 ns later at 50 MHz, and a good part's DONE follows 708
+cycles after that.
+
+WORD, DONE and PASS are cleared on the edge that enters SRC. END holds SRC_EN and SNK_EN high with the
+converter stopped, so the LDO holds VOUT until TEST_EN falls. When TEST_EN falls, in END or partway through
+any state, CONV_EN, SRC_EN and SNK_EN are high and CLK_CMP low from the third clock edge on, and STATE
+reads IDLE by the fifth. WORD, DONE and PASS keep their values until the next test starts, so an aborted
+test leaves DONE low and the pairs latched so far in WORD.
+
+The gate opens while the sequencer steps and whenever TEST_EN, or either synchroniser flop, disagrees with
+the state. It also opens in IDLE and END while CONV_EN, SRC_EN, SNK_EN, CLK_CMP or, in IDLE, the counter
+differs from its parked value, so that an upset flop or a partial reset is rewritten on the next edge
+instead of leaving the regulator without its converter, source or sink. Otherwise the gate is closed in
+IDLE (normal mode) and in END, and only the ICG toggles. Whenever the gate is closed, every flop but the
+first synchroniser flop already holds its next value, so a runt clock pulse from a late change of the
+gate's enable can upset only that flop.
 
 ## 5 Sequencer verification
 
@@ -118,12 +140,27 @@ unknown if the strobe comes before the state's worst settling time in section 2.
 | dead source | 01 01 11 01 | 0 |
 | dead sink | 11 10 10 01 | 0 |
 
-Each test checks every state's enables and exact cycle count, a single one-cycle strobe in the
-second-last cycle, DONE and PASS, and the return to IDLE with the result kept. The bench also drops TEST_EN
-in SNK, in OFF and on the edge before a strobe, runs a second good test after the faulty parts, and checks
-that neither the gated clock nor any flop moves in IDLE and in END. The reset test checks the outputs
-with RST_N low and the clock running, after its release, and after a reset in the middle of a test. The
-bench prints `failures` and `x_outputs` (unknown output bits in the reset test).
+Each test checks the start (SRC on the 19th edge, the previous result kept until then and cleared on
+entering SRC), every state's enables and exact cycle count, a single one-cycle strobe in the second-last
+cycle, DONE and PASS, and the return to IDLE with the result kept. The further cases are listed in the
+table below. The dwell counts, the qualifying count and the abort points are read from the sequencer's
+parameters.
+
+| check | case |
+|---|---|
+| refresh.conv_en, .src_en, .snk_en, .clk_cmp, .count | the flop upset in IDLE by force and release is rewritten within three edges, and the gate then stays shut |
+| refresh.end_conv_en, .end_src_en, .end_exit | the same in END, then the release |
+| pulse_1, pulse_15, pulse_longest | TEST_EN pulses of 1, 15 and 16 periods after a good test change no output and leave the gate shut |
+| qualify_edge | a pulse of exactly 17 periods enters SRC for one cycle, clears the result and returns to IDLE without a strobe |
+| release_at_done | TEST_EN falls on the first falling edge that sees DONE: normal mode by the third edge, strobe low, result kept |
+| abort_src, abort_snk, abort_off_src, abort_off | TEST_EN falls halfway through the state: normal mode by the third edge and held, IDLE by the fifth, no strobe, the partial result kept |
+| abort_strobe | the synchronised TEST_EN falls on the edge before the one that would raise the SNK strobe |
+| state_steps | every change of STATE outside reset moves one bit, and each step of the test and of the abort routes was made |
+
+The bench also runs a second good test after the faulty parts and checks that neither the gated clock nor
+any flop moves in IDLE and in END. The reset test checks the outputs with RST_N low and the clock running,
+after its release, and after a reset in the middle of a test. The bench prints `failures` and `x_outputs`
+(unknown output bits in the reset test).
 
 The flow (`make flow`, flow/run.py) takes cr_testseq through the kit's OpenROAD flow scripts on an 80 x
 79 µm core. It times the routed design at the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty
