@@ -15,7 +15,9 @@ rload  vout     0    1.1k                               ; 0.5 mA at 0.55 V
 
 *---- Run -----------------------------------------------------------------------
 .save v(vout) v(vin)
-.tran 0.5n {tramp+5u} 0 2n uic
+* Nothing switches during the ramp, so a long ramp gets a 10 ns step ceiling. Once the clock
+* runs, its edges set the steps anyway.
+.tran 0.5n {tramp+5u} 0 {tramp > 5u ? 10n : 2n} uic
 .control
 run
 wrdata startup.txt v(vout) v(vin)

@@ -213,3 +213,15 @@ signoff/cumreg.toml BENCH --corner C`, or a scratch deck where named).
     towards 0.55 V, so the leak reads 11 11 01 01 and the dead source 01 01 11 01.
 56. **OFF's count was short of twice its exit time** (review C7). Cause: the exit time came from the modes
     bench, whose OFF_SRC dwell of 7 µs ends lower than the sequencer's 7.3 µs. Fix: 205 cycles (4.1 µs).
+
+## Shorter top-level transients (psrr, startup)
+
+57. **A shortened psrr run stopped with the time step too small at VIN** (tt, the deck with the settled
+    state typed and the tone at 3.0 us and at 3.2 us: stopped 0.82 and 1.82 us into the tone; the same deck
+    ran at ss_cold and ff_hot). Cause: not found. Fix: none yet; psrr keeps its 6 us settle.
+58. **psrr at ss_cold still settled at the tone** (scratch run, flying capacitors typed at VIN/2 but EA
+    left to the operating point, tone at 3.0 us: 0.96 us averages 1.07 mV apart). Cause: with VOUT held
+    at 0.55 V the operating point leaves EA in the dead zone, while at ss_cold the source carries part of
+    the load (EA 0.616 V); the step in EA rings through the compensation node for ~3 us. The same run at tt
+    drifted through the dead zone (EA 0.46 to 0.51 V over 3 us). Fix, in a deck not yet landed (see 57):
+    VOUT and EA typed per corner from settled runs (tt 0.5494 / 0.513 V, ss_cold 0.5483 / 0.616 V, ff_hot 0.5518 / 0.380 V).
