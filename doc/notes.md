@@ -230,3 +230,15 @@ signoff/cumreg.toml BENCH --corner C`, or a scratch deck where named).
 60. **A CONV_EN dip on the OFF_SRC abort route passed the bench** (seq_bench on a copy whose END hop
     stopped the converter for one cycle). Cause: the exit check looked only for the first edge in normal
     mode. Fix: once normal mode is reached it must hold until STATE reads IDLE.
+
+## Shorter top-level transients (psrr, startup)
+
+61. **A shortened psrr run stopped with the time step too small at VIN** (tt, the deck with the settled
+    state typed and the tone at 3.0 us and at 3.2 us: stopped 0.82 and 1.82 us into the tone; the same deck
+    ran at ss_cold and ff_hot). Cause: not found. Fix: none yet; psrr keeps its 6 us settle.
+62. **psrr at ss_cold not yet settled at the tone** (scratch run, flying capacitors typed at VIN/2 but EA
+    left to the operating point, tone at 3.0 us: 0.96 us averages 1.07 mV apart). Cause: with VOUT held
+    at 0.55 V the operating point leaves EA in the dead zone, while at ss_cold the source carries part of
+    the load (EA 0.616 V); the step in EA rings through the compensation node for ~3 us. The same run at tt
+    drifted through the dead zone (EA 0.46 to 0.51 V over 3 us). Fix, in a deck not yet landed (see 61):
+    VOUT and EA typed per corner from settled runs (tt 0.5494 / 0.513 V, ss_cold 0.5483 / 0.616 V, ff_hot 0.5518 / 0.380 V).
