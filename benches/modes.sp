@@ -6,13 +6,15 @@
 .include benches/conv_ic.inc
 
 *---- State schedule ------------------------------------------------------------
-* Each dwell is about what the sequencer's count gives, so each state starts from
-* the level the one before leaves. The tester's load follows each state change
-* 100 ns late, and the always-on domain draws its 20 uA throughout.
-.param t_snk     = 1.0u     ; SRC from the start
-.param t_off_src = 3.2u
-.param t_off     = 6.0u
-.param t_end     = 10.2u
+* Each dwell is the sequencer's count (48, 110, 136 and 205 cycles of 20 ns), so each
+* state starts from the level the one before leaves, and the post script's rule that
+* SRC and SNK stay settled at least as long as they took to settle checks the counts'
+* 2x margin. The tester's load follows each state change 100 ns late, and the
+* always-on domain draws its 20 uA throughout.
+.param t_snk     = 0.96u    ; SRC from the start
+.param t_off_src = 3.16u
+.param t_off     = 5.88u
+.param t_end     = 9.98u
 .param t_lag     = 100n     ; tester load after a state change
 .param t_edge    = 100p     ; enable edges
 .param t_load    = 1n       ; load edges

@@ -8,14 +8,15 @@
 .include benches/cr_testseq_cosim.inc
 
 *---- Tester timing -------------------------------------------------------------
-* DONE rises 710-711 clock periods (14.2 us) after TEST_EN: two or three to
-* synchronise and 708 of dwells. END is held long enough for the LDO to bring VOUT
-* back from the OFF state. The converter runs only before TEST_EN and after its
-* release, since it costs twice as much a microsecond as the stopped regulator.
+* SRC starts on the 19th clock edge after TEST_EN rises (17 qualifying samples and
+* two of synchronising) and DONE rises 499 dwell cycles later, at 10.56 us. The
+* tester reads the result in END, releases TEST_EN 0.54 us after DONE and loads
+* the restored regulator with 1 mA, 100 ns late, for 1.2 us.
 .param t_reset   = 40n      ; RST_N released
 .param t_test    = 200n     ; TEST_EN raised
-.param t_release = 16u      ; TEST_EN dropped, 1.6 us into END
-.param t_stop    = 16.3u
+.param t_release = 11.1u    ; TEST_EN dropped
+.param t_lag     = 100n     ; tester load after a change
+.param t_stop    = 12.4u
 .param t_edge    = 100p
 
 *---- Supply, clock, reference, windows -----------------------------------------
@@ -46,20 +47,21 @@ xip    vin 0 vout fb vref clk rst_n test_en vwin_lo vwin_hi done pass
 +      cr_ip
 
 *---- Tester load by state ------------------------------------------------------
-* The tester decodes STATE: SRC sinks 1 mA, SNK sources 0.5 mA, OFF_SRC sources
-* 0.1 mA, OFF sinks 0.5 mA, IDLE and END load nothing. The decode is a product of
-* the bit levels, so a bit caught mid-edge gives no step; the RC sets 1 ns edges.
+* The tester decodes STATE (Gray code): SRC 001 sinks 1 mA, SNK 011 sources 0.5 mA,
+* OFF_SRC 111 sources 0.25 mA, OFF 110 sinks 0.5 mA; IDLE, END and the abort hops
+* load nothing. The decode is a product of the bit levels, so a bit caught mid-edge
+* gives no step; the RC sets 1 ns edges.
 bs2    s2    0   v = v(state_2) / {vdd}
 bs1    s1    0   v = v(state_1) / {vdd}
 bs0    s0    0   v = v(state_0) / {vdd}
 bsel   isel  0   v = 1.0 * (1 - v(s2)) * (1 - v(s1)) * v(s0)
-+                  - 0.5 * (1 - v(s2)) * v(s1) * (1 - v(s0))
-+                  - 0.1 * (1 - v(s2)) * v(s1) * v(s0)
-+                  + 0.5 * v(s2) * (1 - v(s1)) * (1 - v(s0))
++                  - 0.5 * (1 - v(s2)) * v(s1) * v(s0)
++                  - 0.25 * v(s2) * v(s1) * v(s0)
++                  + 0.5 * v(s2) * v(s1) * (1 - v(s0))
 
 * The tester's load follows STATE 100 ns late, the lag that a tester is allowed. A load
 * that lags by about 0.5 us leaves VOUT under the window at the SNK strobe.
-tlag   isel  0     ilag  0  z0=50  td=100n
+tlag   isel  0     ilag  0  z0=50  td={t_lag}
 rlag   ilag  0     50                                   ; matched end
 blag   idel  0     v = v(ilag)
 rsel   idel  iset  1k
@@ -68,6 +70,9 @@ gload  vl    0     iset  0  1m                          ; mA per volt, sinks whe
 
 * The always-on domain stays on VOUT in test, held quiet: 20 uA, the most it may draw.
 idom   vl    0     20u
+
+* Normal mode again: the domain draws 1 mA more once TEST_EN has fallen
+irel   vl    0     pwl(0 0  {t_release+t_lag} 0  {t_release+t_lag+1n} 1m)
 
 *---- Initial state -------------------------------------------------------------
 * The converter's state of benches/conv_ic.inc, one level down.
@@ -80,14 +85,14 @@ idom   vl    0     20u
 *---- Run -----------------------------------------------------------------------
 .save v(vout) v(test_en) v(done) v(pass) v(word_7) v(word_6) v(word_5) v(word_4)
 +     v(word_3) v(word_2) v(word_1) v(word_0) v(xip.conv_en) v(xip.src_en)
-+     v(xip.snk_en) v(xip.clk_cmp) v(state_2) v(state_1) v(state_0)
++     v(xip.snk_en) v(xip.clk_cmp) v(state_2) v(state_1) v(state_0) i(vml)
 .tran 1n {t_stop} 0 1n
 .control
 * Any XSPICE device lowers trtol from 7 to 1 for the whole circuit. xtrtol keeps
 * ngspice's default, as in every other bench.
 set xtrtol=7
 run
-linearize v(vout) v(test_en) v(done) v(pass) v(word_7) v(word_6) v(word_5) v(word_4) v(word_3) v(word_2) v(word_1) v(word_0) v(xip.conv_en) v(xip.src_en) v(xip.snk_en) v(xip.clk_cmp) v(state_2) v(state_1) v(state_0)
-wrdata testmode.txt v(vout) v(test_en) v(done) v(pass) v(word_7) v(word_6) v(word_5) v(word_4) v(word_3) v(word_2) v(word_1) v(word_0) v(xip.conv_en) v(xip.src_en) v(xip.snk_en) v(xip.clk_cmp) v(state_2) v(state_1) v(state_0)
+linearize v(vout) v(test_en) v(done) v(pass) v(word_7) v(word_6) v(word_5) v(word_4) v(word_3) v(word_2) v(word_1) v(word_0) v(xip.conv_en) v(xip.src_en) v(xip.snk_en) v(xip.clk_cmp) v(state_2) v(state_1) v(state_0) i(vml)
+wrdata testmode.txt v(vout) v(test_en) v(done) v(pass) v(word_7) v(word_6) v(word_5) v(word_4) v(word_3) v(word_2) v(word_1) v(word_0) v(xip.conv_en) v(xip.src_en) v(xip.snk_en) v(xip.clk_cmp) v(state_2) v(state_1) v(state_0) i(vml)
 .endc
 .end

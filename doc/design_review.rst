@@ -7,7 +7,8 @@ cumreg design review findings
 
 The plan was reviewed before any circuit existed (R1 to R12), its rejection and undershoot budgets a second
 time (three cases), and the first transistor cut once it regulated at three corners (S1 to S4, items a to
-f), and the changed plan with the test mode once more (C1 to C8). Each finding is listed below with the
+f), the changed plan with the test mode once more (C1 to C8), and the built specification (T1 to T7).
+Each finding is listed below with the
 run that covers it. Unless a row says otherwise, figures come
 from ``signoff run signoff/cumreg.toml`` on the second cut, which simulates the drawn LDO core as its
 extracted netlist and every other block as its schematic. Block benches (blk_*) are run with ``signoff sim``
@@ -313,3 +314,80 @@ against the largest surplus.
        cannot sit under them (doc/sizing.md section 2). Its leakage is measured on the cell itself
        (blk_decap: 2.5 / 0.6 / 11.1 µA).
      - blk_decap; decap_leakage_ff_hot stays in signoff/pending.
+
+6 Findings on the built specification
+=====================================
+
+The regulator as signed off was read once more, with its curve runs, one model bench run and the model swept
+over load, line and converter strength. T1 and T2 concern the whole project and T3 to T7 the sequencer. The
+fourth table holds the findings and the runs that cover them. The test-mode figures come from ``signoff sim
+signoff/cumreg.toml testmode`` and ``modes`` at the three corners on the extracted LDO core, and the
+sequencer's from its Icarus bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 7 26 36
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - T1
+     - Efficiency away from 1 mA and 1.2 V: 0.5 mA gives 31.8 / 35.3 / 16.6 % at 1.08 / 1.2 / 1.32 V and
+       1.5 mA at 1.08 V 42.2 % (curve runs, tt), because the converter always runs at full strength and
+       the LDO spends the difference.
+     - high
+     - Open. The automatic strength mode is the next step of the plan; until it is built the 45 % figure
+       holds at 1 mA and 1.2 V only, as the datasheet's curves say.
+     - None yet (doc/runs.md section 3 holds the fixed-strength curves).
+   * - T2
+     - CI on a two-core machine: a clean clone of the signed-off commit took 104 minutes and 197 CPU-minutes
+       restricted to two cores on one machine, 16 minutes inside CI's limit.
+     - high
+     - The operating points skip ngspice's failing gmin stepping; the tester's OFF_SRC current is
+       0.25 mA and every dwell is re-derived, so the test runs 499 cycles instead of 708; psrr and
+       psrr_centre judge their settling on 0.96 µs averages (the same 0.25 mV/µs) and start the tone at
+       4.5 µs; the long start-up ramp and the running start-up end sooner or step coarser where nothing
+       switches; the sink_enable_net fault is caught by the sink loop bench instead of three test-mode
+       runs.
+     - The two-core clean-clone run in doc/runs.md section 5, beside the eight-core one of the same
+       commit.
+   * - T3
+     - In IDLE the sequencer's clock gate is closed, so an upset flop or a glitched reset leaves CONV_EN,
+       SRC_EN or SNK_EN wrong until the next test.
+     - high
+     - The gate also opens in IDLE and END while any held output or the counter differs from its parked
+       value.
+     - seq_bench's refresh cases: each enable and the strobe forced wrong in IDLE and in END recover
+       within a few cycles.
+   * - T4
+     - A 12 ns glitch on TEST_EN starts SRC for a cycle and clears the kept DONE, PASS and WORD.
+     - high
+     - TEST_EN must be read high on 17 clock edges in a row before SRC starts, so no pulse shorter than
+       16 periods can start a test.
+     - seq_bench: pulses of 1, 15 and 16 periods after a good test change nothing, one of 17 periods
+       starts the test.
+   * - T5
+     - Normal mode after the test was printed but not judged on transistors (0.3 µs after release, at
+       20 µA).
+     - medium
+     - The testmode bench loads 1 mA 100 ns after TEST_EN falls and holds it 1.2 µs; the worst 80 ns
+       average of the last 0.48 µs is judged against ±25 mV.
+     - Project row testmode_normal at every corner; seq_bench's release_at_done and abort cases in every
+       state.
+   * - T6
+     - The counts had 1.5 to 1.8 times their states' settling once the tester's 100 ns lag and the 20 µA
+       domain load were counted.
+     - medium
+     - Both are in the modes bench and in the sequencer bench's regulator model; the counts are twice the
+       worst settling or window exit of the three corners plus the strobe's lead: 48, 110, 136 and 205
+       cycles.
+     - modes at every corner (its dwells are the counts, and its post script refuses a state that stays
+       settled for less time than it took to settle); the derivation in the datasheet, section 6.
+   * - T7
+     - STATE is binary and passes through 000, 111 or 101 between states.
+     - medium
+     - STATE is Gray-coded around IDLE, SRC, SNK, OFF_SRC, OFF and END; aborts pass through unloaded
+       codes (EXIT, EXIT_OFF_SRC) so that every change is one bit.
+     - seq_bench's state_steps check on every transition the bench makes, every route taken.

@@ -113,7 +113,7 @@ def eff(d):
     print(f"eff_pct = {100 * p_out / p_in:.3f}")
 
 
-def psrr(d, t_on, f_tone=1e6, skip=1e-6, window=2e-6, drift=0.5e-3):
+def psrr(d, t_on, f_tone=1e6, skip=1e-6, window=2e-6, settle_window=12 * PERIOD, drift=0.24e-3):
     w = M.read_wrdata(os.path.join(d, "psrr.txt"), ["vout", "vin", "vsrc"])
     t, v = w["t"], w["vout"]
     # the tone must start where this script is told: the source is still before t_on, toned after
@@ -125,11 +125,13 @@ def psrr(d, t_on, f_tone=1e6, skip=1e-6, window=2e-6, drift=0.5e-3):
     a_src = abs(M.fourier(t, w["vsrc"], f_tone, t_on + skip, t_on + skip + window))
     if not 0.018 < a_src < 0.022:
         raise M.MeasureError(f"the supply tone is {a_src * 1e3:.2f} mV, not 20 mV")
-    # settled with the tone off: the two 2 us averages before the tone agree within the drift
-    a1 = M.average(t, v, t_on - 2 * window, t_on - window)
-    a2 = M.average(t, v, t_on - window, t_on)
+    # settled with the tone off: the two averages of whole periods before the tone agree within
+    # the drift, 0.25 mV/us as a slope
+    a1 = M.average(t, v, t_on - 2 * settle_window, t_on - settle_window)
+    a2 = M.average(t, v, t_on - settle_window, t_on)
     if abs(a2 - a1) >= drift:
-        raise M.MeasureError(f"not settled before the tone: 2 us averages differ by {abs(a2 - a1) * 1e3:.3f} mV")
+        raise M.MeasureError(f"not settled before the tone: {settle_window * 1e9:.0f} ns averages differ by "
+                             f"{abs(a2 - a1) * 1e3:.3f} mV")
     t0 = t_on + skip
     print(f"psrr_db = {M.rejection_db(t, w['vin'], v, f_tone, t0, t0 + window):.3f}")
 
@@ -310,10 +312,13 @@ def modes(d):
 # ---- Production test on cr_ip (benches/testmode.sp) ----------------------------
 
 TESTMODE = ["vout", "test_en", "done", "pass"] + [f"word_{k}" for k in range(7, -1, -1)] + \
-           ["conv_en", "src_en", "snk_en", "clk_cmp", "state_2", "state_1", "state_0"]
+           ["conv_en", "src_en", "snk_en", "clk_cmp", "state_2", "state_1", "state_0", "iload"]
 TEST_STATES = ["src", "snk", "off_src", "off"]
 READ_MARGIN = 10e-9     # outputs are read this long before TEST_EN falls and before the run ends
 VOUT_SPAN = 2 * PERIOD  # VOUT is averaged over this before TEST_EN falls and at the end of the run
+NORMAL_LOAD = 1e-3      # the tester's load once TEST_EN has fallen
+NORMAL_HOLD = 1e-6      # ...held at least this long before the run ends
+NORMAL_JUDGED = 6       # periods at the end of it whose averages are judged
 
 
 def logic(t, v, t_read, vdd, name):
@@ -330,7 +335,8 @@ def testmode(d):
     """The sequencer's own PASS and WORD after DONE, the strobes it gave, and normal mode once
     TEST_EN falls: CONV_EN, SRC_EN and SNK_EN high, the strobe low, the result kept. VOUT is
     averaged over two converter periods before TEST_EN falls (LDO alone) and at the end of the
-    run (converter running again)."""
+    run (converter running again). The tester then loads 1 mA for at least 1 us, and the worst
+    error of the last six 80 ns averages is the normal-mode figure."""
     w = M.read_wrdata(os.path.join(d, "testmode.txt"), TESTMODE)
     t = w["t"]
     vdd = float(np.max(w["test_en"]))
@@ -372,6 +378,18 @@ def testmode(d):
     vout_release = M.average(t, w["vout"], t_release - VOUT_SPAN, t_release)
     vout_end = M.average(t, w["vout"], float(t[-1]) - VOUT_SPAN, float(t[-1]))
 
+    # normal mode under load: the tester's 1 mA step after the release, held to the end
+    loads = [s for s in M.steps(t, w["iload"], FSTEP) if s[0] > t_release]
+    if len(loads) != 1 or abs(loads[0][2] - loads[0][1] - NORMAL_LOAD) > 0.1 * NORMAL_LOAD:
+        raise M.MeasureError(f"expected one {NORMAL_LOAD * 1e3:.0f} mA load step after TEST_EN falls, "
+                             f"found {len(loads)} steps")
+    t_end = float(t[-1])
+    if t_end - loads[0][0] < NORMAL_HOLD:
+        raise M.MeasureError(f"the load is held {(t_end - loads[0][0]) * 1e9:.0f} ns, "
+                             f"less than {NORMAL_HOLD * 1e9:.0f} ns")
+    t_judge = t_end - NORMAL_JUDGED * PERIOD
+    normal_err = M.worst_error(M.period_averages(t, w["vout"], t_judge, t_end, PERIOD), VREF)
+
     print(f"pass = {result['pass']}")
     print(f"word = {word}")
     for k, name in enumerate(TEST_STATES):
@@ -383,6 +401,8 @@ def testmode(d):
     print(f"result_kept = {int(kept == result)}")
     print(f"vout_release_v = {vout_release:.4f}")
     print(f"vout_end_v = {vout_end:.4f}")
+    print(f"load_after_release_us = {(t_end - loads[0][0]) * 1e6:.4f}")
+    print(f"vout_normal_err_mv = {normal_err * 1e3:.3f}")
 
 
 # ---- Output at no load after a kick (benches/noload.sp) ------------------------

@@ -167,22 +167,32 @@ def test_eff_known_ratio(tmp_path):
 
 
 def test_psrr_known_rejection_and_tone_checks(tmp_path):
-    t = np.arange(0, 9e-6 + 1e-13, 0.5e-9)
-    on = t >= 6e-6
-    tone = np.where(on, np.sin(2 * math.pi * 1e6 * (t - 6e-6)), 0.0)
+    t = np.arange(0, 7.5e-6 + 1e-13, 0.5e-9)
+    on = t >= 4.5e-6
+    tone = np.where(on, np.sin(2 * math.pi * 1e6 * (t - 4.5e-6)), 0.0)
     vsrc = 1.2 + 0.02 * tone
     vout = 0.55 + 0.005 * tone                                  # a quarter: 12.04 dB
     save(tmp_path / "psrr.txt", t, vout, vsrc, vsrc)
-    r = post("psrr", tmp_path, "--t-on", "6e-6")
+    r = post("psrr", tmp_path, "--t-on", "4.5e-6")
     assert r.returncode == 0, r.stdout
     assert figures(r.stdout)["psrr_db"] == pytest.approx(12.04, abs=0.05)
     # told the wrong tone start: refused
-    assert post("psrr", tmp_path, "--t-on", "5e-6").returncode != 0
-    # drifting before the tone: refused
-    # 3 mV over the 6 us before the tone: the two 2 us averages differ by 1 mV (rule: < 0.5 mV)
-    save(tmp_path / "psrr.txt", t, vout + np.where(t < 6e-6, 3e-3 * t / 6e-6, 3e-3), vsrc, vsrc)
-    r = post("psrr", tmp_path, "--t-on", "6e-6")
-    assert r.returncode != 0 and "not settled" in r.stdout
+    assert post("psrr", tmp_path, "--t-on", "3.5e-6").returncode != 0
+
+
+@pytest.mark.parametrize("slope,settled", [(0.2e3, True), (-0.2e3, True), (0.3e3, False), (-0.3e3, False),
+                                           (0.67e3, False)])
+def test_psrr_settle_rule_is_a_slope_of_a_quarter_mv_per_us(tmp_path, slope, settled):
+    # VOUT drifting at `slope` V/s until the tone: the two 0.96 us averages differ by slope * 0.96 us
+    t = np.arange(0, 7.5e-6 + 1e-13, 0.5e-9)
+    tone = np.where(t >= 4.5e-6, np.sin(2 * math.pi * 1e6 * (t - 4.5e-6)), 0.0)
+    vsrc = 1.2 + 0.02 * tone
+    vout = 0.55 + 0.005 * tone + slope * np.minimum(t, 4.5e-6)
+    save(tmp_path / "psrr.txt", t, vout, vsrc, vsrc)
+    r = post("psrr", tmp_path, "--t-on", "4.5e-6")
+    assert (r.returncode == 0) == settled, r.stdout
+    if not settled:
+        assert "not settled" in r.stdout and "psrr_db" not in r.stdout
 
 
 def write_iq(path, t_done=14e-6, t_end=17.5e-6, vout_slope=0.0, t_left=None, kick_end=0.5e-6):
@@ -356,18 +366,24 @@ def test_modes_missing_and_garbled_input(tmp_path):
 
 # ---- testmode -------------------------------------------------------------------
 
-def write_testmode(path, word=0b11_11_10_01, t_done=14.4e-6, t_release=16e-6, t_end=16.5e-6,
+def write_testmode(path, word=0b11_11_10_01, t_done=14.4e-6, t_release=16e-6, t_end=17.3e-6,
                    restore=60e-9, strobes=(1.6e-6, 3.0e-6, 10.3e-6, 14.3e-6), done_after=1.0,
-                   snk_after=1.0, pass_level=None):
+                   snk_after=1.0, pass_level=None, load_step=1e-3, late=(0.0, 0.0)):
     """TEST_EN high from 0.3 us to t_release; DONE, PASS and WORD set at t_done; CONV_EN low
-    from 0.36 us until `restore` after the release. Levels are fractions of 1.2 V."""
+    from 0.36 us until `restore` after the release. Levels are fractions of 1.2 V. The load is
+    the domain's 20 uA, and `load_step` more from 0.1 us after the release. VOUT is 0.551 V after
+    the release, moved by late[0] over the last six 80 ns periods but three and by late[1]
+    over the last three."""
     t = np.arange(0, t_end + 1e-13, 1e-9)
     vdd = 1.2
     test = (t >= 0.3e-6) & (t < t_release)
     after = t >= t_done
     released = t >= t_release
     vout = np.where(after & ~released, 0.53, np.where(released, 0.551, 0.55))
-    cols = {"vout": vout, "test_en": vdd * test}
+    vout = vout + np.where((t >= t_end - 6 * 80e-9) & (t < t_end - 3 * 80e-9), late[0], 0.0)
+    vout = vout + np.where(t >= t_end - 3 * 80e-9, late[1], 0.0)
+    iload = 20e-6 + np.where(t >= t_release + 0.1e-6, load_step, 0.0)
+    cols = {"vout": vout, "test_en": vdd * test, "iload": iload}
     cols["done"] = vdd * after * np.where(released, done_after, 1.0)
     cols["pass"] = vdd * after * (pass_level if pass_level is not None else float(word == 0b11111001))
     for k in range(7, -1, -1):
@@ -380,7 +396,7 @@ def write_testmode(path, word=0b11_11_10_01, t_done=14.4e-6, t_release=16e-6, t_
     for k in range(3):
         cols[f"state_{k}"] = np.zeros_like(t)
     names = ["vout", "test_en", "done", "pass"] + [f"word_{k}" for k in range(7, -1, -1)] + \
-            ["conv_en", "src_en", "snk_en", "clk_cmp", "state_2", "state_1", "state_0"]
+            ["conv_en", "src_en", "snk_en", "clk_cmp", "state_2", "state_1", "state_0", "iload"]
     save(path, t, *[cols[n] for n in names])
 
 
@@ -397,6 +413,20 @@ def test_testmode_good_part(tmp_path):
     assert f["normal_mode"] == 1 and f["result_kept"] == 1
     assert f["vout_release_v"] == pytest.approx(0.53, abs=1e-4)
     assert f["vout_end_v"] == pytest.approx(0.551, abs=1e-4)
+    assert f["load_after_release_us"] == pytest.approx(1.2, abs=2e-3)
+    assert f["vout_normal_err_mv"] == pytest.approx(1.0, abs=0.05)
+
+
+@pytest.mark.parametrize("late,err", [
+    ((0.014, -0.021), -20.0),           # the larger error last, below
+    ((-0.021, 0.014), -20.0),           # ...first
+    ((0.029, -0.011), 30.0),            # above the window, then back
+])
+def test_testmode_normal_mode_error_is_the_worst_period(tmp_path, late, err):
+    write_testmode(tmp_path / "testmode.txt", late=late)
+    r = post("testmode", tmp_path)
+    assert r.returncode == 0, r.stdout
+    assert figures(r.stdout)["vout_normal_err_mv"] == pytest.approx(err, abs=0.05)
 
 
 @pytest.mark.parametrize("word,pairs", [
@@ -421,14 +451,17 @@ def test_testmode_normal_mode_and_result_after_release(tmp_path):
 
 
 @pytest.mark.parametrize("kwargs,says", [
-    (dict(t_done=17e-6), "DONE never rises"),
+    (dict(t_done=17.5e-6), "DONE never rises"),
     (dict(t_release=17e-6, t_end=16.5e-6), "does not fall after DONE"),
     (dict(t_release=14.405e-6), "too soon after DONE"),
     (dict(pass_level=0.5), "pass reads 50 %"),
-    (dict(restore=1e-6), "CONV_EN does not rise"),
+    (dict(restore=1.5e-6), "CONV_EN does not rise"),
     (dict(t_end=16.065e-6), "before normal mode"),
     (dict(t_release=14.5e-6), "shorter than the VOUT average"),
     (dict(t_end=16.2e-6), "shorter than the VOUT average"),
+    (dict(t_end=16.9e-6), "less than 1000 ns"),                   # the load held 0.8 us
+    (dict(load_step=0.5e-3), "one 1 mA load step"),               # the wrong load after release
+    (dict(load_step=0.0), "one 1 mA load step"),                  # no load after release
 ])
 def test_testmode_refuses(tmp_path, kwargs, says):
     write_testmode(tmp_path / "testmode.txt", **kwargs)

@@ -242,3 +242,29 @@ signoff/cumreg.toml BENCH --corner C`, or a scratch deck where named).
     the load (EA 0.616 V); the step in EA rings through the compensation node for ~3 us. The same run at tt
     drifted through the dead zone (EA 0.46 to 0.51 V over 3 us). Fix, in a deck not yet landed (see 61):
     VOUT and EA typed per corner from settled runs (tt 0.5494 / 0.513 V, ss_cold 0.5483 / 0.616 V, ff_hot 0.5518 / 0.380 V).
+63. **A 20 ns ceiling on the iq run's time step stopped it at 120 ns** ('timestep too small' at node vin,
+    tt). Cause: not found. The clock's edges set most steps in these runs anyway: the modes run gave the
+    same figures in the same time with a 10 ns ceiling as with 2 ns (98 and 94 s). Fix: none needed; the
+    2 ns ceilings stay.
+64. **Operating points of cr_top and cr_ip spent most of their time in gmin stepping that failed** (iq:
+    87 s to the first 20 ns, loop_src_sweep: two of three points). Cause: the stopped converter and the
+    latches leave ngspice's gmin stepping without a path; it then falls back to source stepping, which
+    converges. Fix: `gminsteps=0` in signoff/cumreg.toml sends it there at once. The solutions agree
+    within 1 uV (iq) and the loop margins within 0.001 deg (loop_src_sweep, tt sample 1); the iq start
+    took 15 s and the loop sweep 3.3 s against 6.5 s.
+
+## Test-mode timing with the tester's lag and the domain load
+
+65. **SNK settled 0.5 us later once the tester's 100 ns lag was in the modes bench** (938 ns at tt,
+    1038 ns at ss_cold, against 576 and 687 ns). Cause: for 100 ns after SRC ends the tester still sinks
+    1 mA with the source off, so VOUT dips 11 mV before the sink and the 0.5 mA source take over, and the
+    recovery overshoots. Fix: SNK waits 110 cycles (2.2 us), more than twice 1038 ns plus the strobe's
+    lead.
+66. **The first re-derived counts left SNK and SRC a few ns short of 2x at ss_cold** (modes with
+    105 cycles: settled for 1022 ns after 1038 ns of settling). Cause: the count was taken as twice the
+    settling, but the strobe comes two cycles before the state ends. Fix: each count is twice the
+    settling plus the strobe's 40 ns lead, rounded up with a cycle or two to spare (SRC 48, SNK 110).
+67. **The sequencer bench's dead source gave 01 11 10 01 instead of its listed 01 01 11 01** (seq_bench
+    after the new counts). Cause: with SNK 110 cycles long the tester's 0.5 mA lifts VOUT from the
+    SRC droop back into the window before the SNK strobe. The model was right and the listed word old.
+    Fix: the bench and the documents list 01 11 10 01; PASS stays 0.

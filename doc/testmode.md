@@ -11,50 +11,64 @@ states, the tester's load and a good part's verdicts are given in the table belo
 |---|---|---|---|---|---|
 | SRC | 1 | 0 | sinks 1 mA | 1 1 | the source device regulates |
 | SNK | 0 | 1 | sources 0.5 mA | 1 1 | the sink device regulates |
-| OFF_SRC | 0 | 0 | sources 0.1 mA | 1 0 | nothing sinks with both off |
+| OFF_SRC | 0 | 0 | sources 0.25 mA | 1 0 | nothing sinks with both off |
 | OFF | 0 | 0 | sinks 0.5 mA | 0 1 | nothing sources with both off |
 
-WORD holds two bits a state in this order, so a good part gives WORD = 11 11 10 01, PASS = 1 and DONE high.
-OFF_SRC follows SNK directly. It is the one state in which BELOW_HI must read 0, and it fails a part whose
-BELOW_HI is stuck at 1 or whose sink leaks while it is meant to be off. A leak above the tester's 0.1 mA
-pulls VOUT down through the window (a 0.4 mA leak reads 01), and a smaller one above about 0.07 mA leaves
-VOUT inside it (11). A 0.4 mA leak passes SRC, SNK and OFF.
+WORD holds two bits a state in this order, so a good part gives WORD = 11 11 10 01, PASS = 1 and DONE
+high. OFF_SRC follows SNK directly. It is the one state in which BELOW_HI must read 0, and it fails a part
+whose BELOW_HI is stuck at 1 or whose sink leaks while it is meant to be off. From the modes bench's slopes
+and C_node (section 2), a sink leaking more than about 0.15 mA keeps VOUT inside the window or pulls it
+below, and reads 11 or 01. In OFF a source leaking more than about 0.3 mA keeps VOUT above VWIN_LO. These
+thresholds are hand figures from the bench's slopes, not runs with a leak.
 
 The test assumes that the tester's current is the only load on VOUT. The always-on domain must therefore
 be held off VOUT, or draw less than 20 µA, while TEST_EN is high, and the tester must switch its load
-within 100 ns of each change of STATE. At ff_hot OFF_SRC rises by 85 µA into 9.4 nF, so a domain drawing
-more than about 35 µA keeps VOUT inside the window and fails a good part, and a load that lags STATE by
-more than about 0.5 µs leaves VOUT below the window at the SNK strobe.
+within 100 ns of each change of STATE. Both are in every bench of the test mode and in the sequencer
+bench's regulator model, and the counts below are set with them.
 
 ## 2 Timing
 
-The modes bench runs the sequence on cr_top with the converter stopped, the enables stepped by bench
-sources and CLK_CMP strobed once at the end of each dwell. The figures in the table below come from
-`signoff run signoff/cumreg.toml` (extracted LDO core, other blocks schematic).
+The modes bench (benches/modes.sp) runs the sequence on cr_top with the converter stopped, the enables
+stepped by bench sources, the tester's load 100 ns behind each state change, the domain's 20 µA throughout
+and CLK_CMP strobed 40 ns before each state ends. Its dwells are the sequencer's counts, so each state
+starts where the one before left VOUT. The figures in the table below come from `signoff sim
+signoff/cumreg.toml modes --corner tt,ss_cold,ff_hot` (extracted LDO core, other blocks schematic). Each
+time is taken from the state change, not from the tester's load.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| SRC settling to 0.55 V ± 10 mV | 238 ns | 422 ns | 192 ns |
-| SNK settling to 0.55 V ± 10 mV | 576 ns | 687 ns | 566 ns |
-| OFF_SRC slope | +10.6 mV/µs | +11.4 mV/µs | +9.1 mV/µs |
-| OFF_SRC exit above 0.585 V | 3.16 µs | 2.97 µs | 3.65 µs |
-| OFF slope | −55.6 mV/µs | −57.9 mV/µs | −54.9 mV/µs |
-| OFF exit below 0.515 V | 1.99 µs | 1.99 µs | 1.81 µs |
+| SRC settling to 0.55 V ± 10 mV | 245 ns | 428 ns | 200 ns |
+| SNK settling to 0.55 V ± 10 mV | 936 ns | 1036 ns | 946 ns |
+| OFF_SRC slope | +24.9 mV/µs | +26.2 mV/µs | +22.9 mV/µs |
+| OFF_SRC exit above 0.585 V | 1234 ns | 1163 ns | 1330 ns |
+| OFF slope | −57.8 mV/µs | −60.1 mV/µs | −57.0 mV/µs |
+| OFF exit below 0.515 V | 1991 ns | 1977 ns | 1917 ns |
+| C_node from the OFF slope | 9.00 nF | 8.65 nF | 9.12 nF |
 | latched verdicts | 11 11 10 01 | 11 11 10 01 | 11 11 10 01 |
 
-The sequencer's wait counts are twice the worst figure of each state in 20 ns clock periods: SRC and SNK
-settle within 687 ns, so both wait 69 cycles (1.38 µs). OFF_SRC must wait for VOUT to leave the window,
-3.65 µs at worst, so it waits 365 cycles (7.3 µs). OFF leaves the window after 1.99 µs at worst in this
-bench, which ends OFF_SRC after 7 µs. After the sequencer's 7.3 µs OFF_SRC starts at up to 0.633 V, OFF
-needs 2.04 µs at ss_cold's 57.9 mV/µs, so it waits 205 cycles (4.1 µs).
+Each count is twice the worst figure of its state over the three corners, plus the strobe's lead of two
+cycles, in 20 ns periods and rounded up, as the table below shows.
+
+| state | worst figure | 2 × worst + 40 ns | count | dwell |
+|---|---|---|---|---|
+| SRC | 428 ns settling (ss_cold) | 896 ns | 48 | 0.96 µs |
+| SNK | 1036 ns settling (ss_cold) | 2112 ns | 110 | 2.20 µs |
+| OFF_SRC | 1330 ns exit (ff_hot) | 2700 ns | 136 | 2.72 µs |
+| OFF | 1991 ns exit (tt) | 4022 ns | 205 | 4.10 µs |
+
+The sequence takes 499 cycles (9.98 µs), against 708 cycles before the OFF_SRC current was raised from 0.1
+to 0.25 mA. The modes bench's post script refuses SRC or SNK when VOUT stays settled for less time before
+the strobe than it took to settle, so the bench checks the 2x margin of those two counts at every corner.
+SNK's settling grew from 0.69 to 1.04 µs once the tester's lag was counted: for 100 ns after SRC ends the
+tester still sinks 1 mA with the source off.
 
 ## 3 Both-off dwells
 
 Nothing holds VOUT in OFF_SRC and OFF, so each dwell is bounded by its count. OFF_SRC starts from the SNK
-level and rises at about 11 mV/µs (0.1 mA sourced into 9 nF, less the decap's leakage), and OFF then falls
-at about 56 mV/µs. Over the bench's own dwells of 7 µs and 4 µs, close to the planned counts, VOUT stays
-within 0.34 to 0.63 V at every corner, well inside 0 to 0.8 V. The recovery from those levels in END and
-the return to normal mode are shown on cr_ip in section 6.
+level and rises at about 25 mV/µs (0.25 mA sourced into 9 nF, less the domain's 20 µA and the decap's
+leakage), and OFF then falls at about 58 mV/µs. Over the counts VOUT stays within 0.31 to 0.63 V at every
+corner (modes bench), well inside 0 to 0.8 V. The recovery from those levels in END and the return to
+normal mode are shown on cr_ip in section 6.
 
 ## 4 Sequencer
 
@@ -69,9 +83,9 @@ state register itself and the tester's load select.
 | state | STATE | cycles | CONV_EN | SRC_EN | SNK_EN | tester on VOUT |
 |---|---|---|---|---|---|---|
 | IDLE | 000 | | 1 | 1 | 1 | off |
-| SRC | 001 | 69 | 0 | 1 | 0 | sinks 1 mA |
-| SNK | 011 | 69 | 0 | 0 | 1 | sources 0.5 mA |
-| OFF_SRC | 111 | 365 | 0 | 0 | 0 | sources 0.1 mA |
+| SRC | 001 | 48 | 0 | 1 | 0 | sinks 1 mA |
+| SNK | 011 | 110 | 0 | 0 | 1 | sources 0.5 mA |
+| OFF_SRC | 111 | 136 | 0 | 0 | 0 | sources 0.25 mA |
 | OFF | 110 | 205 | 0 | 0 | 0 | sinks 0.5 mA |
 | END | 100 | | 0 | 1 | 1 | off |
 | EXIT | 010 | 1 | 1 | 1 | 1 | off |
@@ -137,7 +151,7 @@ unknown if the strobe comes before the state's worst settling time in section 2.
 | BELOW_HI stuck at 0 | 10 10 10 00 | 0 |
 | BELOW_HI stuck at 1 | 11 11 11 01 | 0 |
 | sink leaking 0.4 mA while off | 11 11 01 01 | 0 |
-| dead source | 01 01 11 01 | 0 |
+| dead source | 01 11 10 01 | 0 |
 | dead sink | 11 10 10 01 | 0 |
 
 Each test checks the start (SRC on the 19th edge, the previous result kept until then and cleared on
