@@ -141,7 +141,7 @@ could make, and each is caught by the row in the table below at every corner it 
 
 | fault | slip | caught by |
 |---|---|---|
-| sink_enable_net | cr_top wires the LDO core's SNK_EN pin to the CONV_EN net, so the sink is dead in test | testmode: PASS 0, WORD 11 10 10 01 at all three corners |
+| sink_enable_net | cr_top wires the LDO core's SNK_EN pin to the CONV_EN net, so the sink is dead whenever the converter is stopped | pm_sink: the sink loop has no gain, so loop_snk finds no crossover at any corner |
 | cfly_tenth | every flying-capacitor unit typed 81.65 × 8.165 µm, a tenth of Cfly; the model sees it through its cell run (model bench at tt on a patched copy, outside CI: Cfly 100 → 10.1 pF, Rout 49.9 → 496 Ω, efficiency 64.2 → 39.3 %) | efficiency: 37.4 to 39.7 % at 1.2 V |
 | copy_length_layout | the sink's copy device drawn at 0.5 µm instead of 0.13 µm in the layout script's sizes table | LVS of signoff/cr_ldo_core.toml |
 | seq_verdict_order | the sequencer stores each verdict pair with its bits swapped | seq_bench: 11 failed checks |
@@ -201,38 +201,55 @@ states are listed in the table below with the verdict pair {ABOVE_LO, BELOW_HI} 
 | END | 100 | | 1 | 1 | nothing | | the LDO holds VOUT until TEST_EN falls |
 
 CONV_EN is low from the first state to END. A good part gives WORD = 11 11 10 01 and PASS = 1, and DONE
-rises 14.2 µs after TEST_EN. The test starts only after TEST_EN has been read high on 17 clock edges in a
+rises 10.34 µs after TEST_EN. The test starts only after TEST_EN has been read high on 17 clock edges in a
 row, so a pulse shorter than 16 periods changes nothing. STATE changes one bit at a time (doc/testmode.md
 section 4). When TEST_EN falls the converter, source and sink are on again from the third clock edge and
-STATE reads IDLE (000) by the fifth. WORD, DONE and PASS keep their values until the next test. Each count
-is twice the longest settling or window exit of its state at the three corners (doc/testmode.md section 2).
+STATE reads IDLE (000) by the fifth. WORD, DONE and PASS keep their values until the next test.
+
+Each count is twice the longest settling or window exit of its state over the three corners, plus the
+strobe's lead of 40 ns, rounded up in 20 ns cycles. The figures come from the modes bench (cr_top, converter
+stopped, the tester's load 100 ns behind each state change, the domain's 20 µA, dwells equal to the counts)
+and are derived in the table below.
+
+| state | worst figure over tt, ss_cold, ff_hot | 2 × worst + 40 ns | count |
+|---|---|---|---|
+| SRC | settling to ±10 mV, 428 ns (ss_cold) | 896 ns | 48 (0.96 µs) |
+| SNK | settling to ±10 mV, 1036 ns (ss_cold) | 2112 ns | 110 (2.20 µs) |
+| OFF_SRC | exit above 0.585 V, 1330 ns (ff_hot) | 2700 ns | 136 (2.72 µs) |
+| OFF | exit below 0.515 V, 1991 ns (tt) | 4022 ns | 205 (4.10 µs) |
 
 The test holds only under two conditions of use. The always-on domain must be held off VOUT, or draw less
-than 20 µA, while TEST_EN is high, because OFF_SRC at ff_hot rises by only 85 µA into 9.4 nF. The tester
-must switch its load within 100 ns of each change of STATE, because a load that lags by about 0.5 µs leaves
-VOUT below the window at the SNK strobe.
+than 20 µA, while TEST_EN is high, and the tester must switch its load within 100 ns of each change of
+STATE. The counts above are derived with both at those limits.
 
 The testmode bench runs the test on cr_ip with the sequencer's RTL co-simulated in ngspice (d_cosim) and
 the kit-cell buffers between it and the analog simulated as transistors. The bench's tester applies each
-load 100 ns after STATE changes and draws a further 20 µA for the quiet domain throughout. The results of
-the `signoff run` of section 4 are given in the table below.
+load 100 ns after STATE changes and draws a further 20 µA for the quiet domain throughout. It releases
+TEST_EN 0.54 µs after DONE and loads 1 mA 100 ns later for 1.2 µs, and the worst 80 ns average of VOUT over
+the last 0.48 µs is the normal-mode figure (row testmode_normal). The results are given in the table
+below, from `signoff sim signoff/cumreg.toml testmode --corner tt,ss_cold,ff_hot` on the commit of the
+clean-clone runs in section 4.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | PASS | 1 | 1 | 1 |
 | WORD | 11 11 10 01 | 11 11 10 01 | 11 11 10 01 |
-| DONE after TEST_EN | 14.2 µs | 14.2 µs | 14.2 µs |
-| VOUT at the SRC, SNK, OFF_SRC and OFF strobes | 0.547, 0.554, 0.619, 0.375 V | 0.547, 0.555, 0.624, 0.308 V | 0.547, 0.554, 0.608, 0.376 V |
-| lowest and highest VOUT in the run | 0.371, 0.620 V | 0.300, 0.626 V | 0.373, 0.609 V |
+| DONE after TEST_EN | 10.34 µs | 10.34 µs | 10.34 µs |
+| VOUT at the SRC, SNK, OFF_SRC and OFF strobes | 0.544, 0.552, 0.620, 0.380 V | 0.546, 0.552, 0.624, 0.314 V | 0.544, 0.552, 0.615, 0.387 V |
+| lowest and highest VOUT while TEST_EN is high | 0.377, 0.624 V | 0.306, 0.627 V | 0.384, 0.618 V |
 | CONV_EN high after TEST_EN falls | 40 ns | 40 ns | 40 ns |
 | normal mode and the result kept at the end | yes | yes | yes |
+| VOUT error at 1 mA after the release (testmode.vout_normal_err_mv, project, ±25 mV) | +3.4 mV | +4.1 mV | +5.2 mV |
 
 The strobe levels come from the bench's waveform (testmode.txt of each run). The OFF_SRC verdict clears
-VWIN_HI by 33 mV at ff_hot, against a 3σ comparator offset of 13.8 mV there.
+VWIN_HI by 40 mV at ff_hot, against a 3σ comparator offset of 13.8 mV there. When TEST_EN falls 0.54 µs
+after DONE, VOUT is still coming down from the overshoot of END's recovery (at most 0.593 V, ss_cold), and
+under the 1 mA load it is back within ±25 mV well inside the 1.2 µs that the row allows.
 
 The planted fault sink_enable_net and each faulty part of the sequencer's bench read a word other than the
-good one, as the table below shows. The first row is a transistor run (testmode at tt on a copy with the
-fault applied, outside CI). The other rows come from the sequencer's Icarus bench, whose regulator model
+good one, as the table below shows. The first row is a transistor run of the earlier test timing
+(testmode at tt on a copy with the fault applied, outside CI). In CI the same fault is caught by the sink
+loop bench, which finds no loop gain. The other rows come from the sequencer's Icarus bench, whose regulator model
 integrates the tester's current into 9 nF. The other planted circuit fault, cfly_tenth, is caught by the
 efficiency row instead (section 4): the test mode stops the converter, so it cannot see the flying
 capacitors.
