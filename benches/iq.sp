@@ -61,6 +61,10 @@ xip    vin 0 vout fb vref clk rst_n test_en vwin_lo vwin_hi done pass
 .ic v(xip.xtop.xtcmp.qb)={vdd} v(xip.xtop.xtcmp.qbb)=0
 
 *---- Run -----------------------------------------------------------------------
+* Both gmin stepping methods fail on this netlist before source stepping finds the
+* operating point; going to source stepping at once saves 70 s and gives the same
+* solution within 1 uV.
+.option gminsteps=0
 .save i(vsup) v(vout) v(done) i(vml)
 .tran 1n {t_stop} 0 2n
 .control

@@ -345,7 +345,7 @@ sequencer's from its Icarus bench.
      - CI on a two-core machine: a clean clone of the signed-off commit took 104 minutes and 197 CPU-minutes
        restricted to two cores on one machine, 16 minutes inside CI's limit.
      - high
-     - The operating points skip ngspice's failing gmin stepping; the tester's OFF_SRC current is
+     - The iq run's operating point skips ngspice's failing gmin stepping; the tester's OFF_SRC current is
        0.25 mA and every dwell is re-derived, so the test runs 499 cycles instead of 708; psrr and
        psrr_centre judge their settling on 0.96 µs averages (the same 0.25 mV/µs) and start the tone at
        4.5 µs; the long start-up ramp and the running start-up end sooner or step coarser where nothing

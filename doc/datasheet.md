@@ -194,9 +194,9 @@ states are listed in the table below with the verdict pair {ABOVE_LO, BELOW_HI} 
 
 | state | STATE | cycles at 50 MHz | SRC_EN | SNK_EN | tester on VOUT | verdicts | what it proves |
 |---|---|---|---|---|---|---|---|
-| SRC | 001 | 69 | 1 | 0 | sinks 1 mA | 11 | the source device regulates |
-| SNK | 011 | 69 | 0 | 1 | sources 0.5 mA | 11 | the sink device regulates |
-| OFF_SRC | 111 | 365 | 0 | 0 | sources 0.1 mA | 10 | nothing sinks with both off |
+| SRC | 001 | 48 | 1 | 0 | sinks 1 mA | 11 | the source device regulates |
+| SNK | 011 | 110 | 0 | 1 | sources 0.5 mA | 11 | the sink device regulates |
+| OFF_SRC | 111 | 136 | 0 | 0 | sources 0.25 mA | 10 | nothing sinks with both off |
 | OFF | 110 | 205 | 0 | 0 | sinks 0.5 mA | 01 | nothing sources with both off |
 | END | 100 | | 1 | 1 | nothing | | the LDO holds VOUT until TEST_EN falls |
 

@@ -246,12 +246,13 @@ signoff/cumreg.toml BENCH --corner C`, or a scratch deck where named).
     tt). Cause: not found. The clock's edges set most steps in these runs anyway: the modes run gave the
     same figures in the same time with a 10 ns ceiling as with 2 ns (98 and 94 s). Fix: none needed; the
     2 ns ceilings stay.
-64. **Operating points of cr_top and cr_ip spent most of their time in gmin stepping that failed** (iq:
-    87 s to the first 20 ns, loop_src_sweep: two of three points). Cause: the stopped converter and the
-    latches leave ngspice's gmin stepping without a path; it then falls back to source stepping, which
-    converges. Fix: `gminsteps=0` in signoff/cumreg.toml sends it there at once. The solutions agree
-    within 1 uV (iq) and the loop margins within 0.001 deg (loop_src_sweep, tt sample 1); the iq start
-    took 15 s and the loop sweep 3.3 s against 6.5 s.
+64. **Operating points of the iq run spent most of their time in gmin stepping that failed** (87 s to the
+    first 20 ns at tt). Cause: both of ngspice's gmin stepping methods fail on cr_ip with the kit-cell
+    sequencer, and source stepping then converges. Fix: the iq deck sets `gminsteps=0`, which goes to
+    source stepping at once: the same solution within 1 uV, 15 s. Set for every bench, the same option
+    halved the loop sweeps at tt (6.5 to 3.3 s, margins within 0.001 deg), but at ss_cold source stepping
+    failed on 43 of the 180 mismatch operating points of loop_src_sweep, loop_snk_sweep and ldo_dc
+    (clean-clone run of 0b2b1a0), so it stays in the iq deck alone.
 
 ## Test-mode timing with the tester's lag and the domain load
 

@@ -209,28 +209,29 @@ Its inputs switch at mid-rail, and its outputs change 150 ps after their cause w
 released at 40 ns, and TEST_EN rises at 0.2 µs with the converter running from its initial state. The
 tester decodes STATE into the loads of section 1 with 1 ns edges and applies each 100 ns after STATE
 changes, the longest lag that section 1 allows, and a further 20 µA stands for the quiet always-on domain
-throughout. TEST_EN falls at 16 µs, 1.6 µs into END,
-and the run ends 0.3 µs later with the converter running again. The bench prints the sequencer's own PASS
-and WORD just before TEST_EN falls, and reads CONV_EN, SRC_EN, SNK_EN, CLK_CMP and the result again at the
-end of the run. The figures at each corner are given in the table below, from the `signoff run
-signoff/cumreg.toml` of `.ci/run` (the strobe levels from each run's testmode.txt). Each VOUT figure before
-and after TEST_EN falls is an average over two converter periods.
+throughout. TEST_EN falls at 11.1 µs, 0.54 µs into END, and 100 ns later the tester loads the restored
+regulator with 1 mA for the last 1.2 µs of the run. The bench prints the sequencer's own PASS and WORD just
+before TEST_EN falls, and reads CONV_EN, SRC_EN, SNK_EN, CLK_CMP and the result again at the end of the
+run. The worst of the last six 80 ns averages of VOUT under the 1 mA load is the normal-mode figure (row
+testmode_normal, ±25 mV at every corner). The figures at each corner are given in the table below, from
+`signoff sim signoff/cumreg.toml testmode --corner tt,ss_cold,ff_hot` (the strobe levels from each run's
+testmode.txt). VOUT before TEST_EN falls is an average over two converter periods.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | PASS | 1 | 1 | 1 |
 | WORD | 11 11 10 01 | 11 11 10 01 | 11 11 10 01 |
-| DONE after TEST_EN | 14.2 µs | 14.2 µs | 14.2 µs |
+| DONE after TEST_EN | 10.34 µs | 10.34 µs | 10.34 µs |
 | strobes on CLK_CMP | 4 | 4 | 4 |
 | CONV_EN high after TEST_EN falls | 40 ns | 40 ns | 40 ns |
 | normal mode and result kept at the end | yes | yes | yes |
-| VOUT at the four strobes | 0.547, 0.554, 0.619, 0.375 V | 0.547, 0.555, 0.624, 0.308 V | 0.547, 0.554, 0.608, 0.376 V |
-| VOUT before TEST_EN falls (LDO alone) | 0.5550 V | 0.5599 V | 0.5533 V |
-| VOUT at the end (converter running) | 0.5559 V | 0.5523 V | 0.5578 V |
-| run time, one thread, eight runs side by side | 13.0 min | 12.5 min | 12.8 min |
+| VOUT at the four strobes | 0.544, 0.552, 0.620, 0.380 V | 0.546, 0.552, 0.624, 0.314 V | 0.544, 0.552, 0.615, 0.387 V |
+| VOUT before TEST_EN falls (LDO alone, recovering from OFF) | 0.5856 V | 0.5779 V | 0.5770 V |
+| VOUT error at 1 mA after the release (vout_normal_err_mv) | +3.36 mV | +4.06 mV | +5.16 mV |
 
-In END the LDO brings VOUT back from the OFF level with an overshoot to at most 0.593 V, and VOUT is within
-10 mV of 0.55 V 1.2 µs (tt), 1.5 µs (ss_cold) and 1.0 µs (ff_hot) after DONE (same runs). Any XSPICE device lowers
+In END the LDO brings VOUT back from the OFF level with an overshoot to at most 0.591 V (ss_cold), and
+TEST_EN falls before it has settled. The converter, back from the third clock edge, and the LDO then hold
+VOUT within ±25 mV under the tester's 1 mA, as the last row shows. Any XSPICE device lowers
 ngspice's trtol from 7 to 1, so the deck sets xtrtol back to 7.
 
 The iq bench (benches/iq.sp) runs cr_ip with the sequencer's kit-cell netlist (`make seq_netlist`) as
