@@ -349,7 +349,7 @@ sequencer's from its Icarus bench.
        0.25 mA and every dwell is re-derived, so the test runs 499 cycles instead of 708; psrr and
        psrr_centre judge their settling on 0.96 µs averages (the same 0.25 mV/µs) and start the tone at
        4.5 µs; the long start-up ramp and the running start-up end sooner or step coarser where nothing
-       switches; the sink_enable_net fault is caught by the sink loop bench instead of three test-mode
+       switches; the sink_enable_net fault is caught by ldo_dc's sink-only point instead of three test-mode
        runs.
      - The two-core clean-clone run in doc/runs.md section 5, beside the eight-core one of the same
        commit.

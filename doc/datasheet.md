@@ -141,7 +141,7 @@ could make, and each is caught by the row in the table below at every corner it 
 
 | fault | slip | caught by |
 |---|---|---|
-| sink_enable_net | cr_top wires the LDO core's SNK_EN pin to the CONV_EN net, so the sink is dead whenever the converter is stopped | pm_sink: the sink loop has no gain, so loop_snk finds no crossover at any corner |
+| sink_enable_net | cr_top wires the LDO core's SNK_EN pin to the CONV_EN net, so the sink is dead whenever the converter is stopped | vout_error_mismatch: ldo_dc's sink-only point reads +901 to +981 mV over every sample and corner |
 | cfly_tenth | every flying-capacitor unit typed 81.65 × 8.165 µm, a tenth of Cfly; the model sees it through its cell run (model bench at tt on a patched copy, outside CI: Cfly 100 → 10.1 pF, Rout 49.9 → 496 Ω, efficiency 64.2 → 39.3 %) | efficiency: 37.4 to 39.7 % at 1.2 V |
 | copy_length_layout | the sink's copy device drawn at 0.5 µm instead of 0.13 µm in the layout script's sizes table | LVS of signoff/cr_ldo_core.toml |
 | seq_verdict_order | the sequencer stores each verdict pair with its bits swapped | seq_bench: 11 failed checks |
@@ -248,8 +248,8 @@ under the 1 mA load it is back within ±25 mV well inside the 1.2 µs that the r
 
 The planted fault sink_enable_net and each faulty part of the sequencer's bench read a word other than the
 good one, as the table below shows. The first row is a transistor run of the earlier test timing
-(testmode at tt on a copy with the fault applied, outside CI). In CI the same fault is caught by the sink
-loop bench, which finds no loop gain. The other rows come from the sequencer's Icarus bench, whose regulator model
+(testmode at tt on a copy with the fault applied, outside CI). In CI the same fault is caught by ldo_dc's
+sink-only point, which rises about 0.9 V. The other rows come from the sequencer's Icarus bench, whose regulator model
 integrates the tester's current into 9 nF. The other planted circuit fault, cfly_tenth, is caught by the
 efficiency row instead (section 4): the test mode stops the converter, so it cannot see the flying
 capacitors.

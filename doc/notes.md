@@ -269,3 +269,8 @@ signoff/cumreg.toml BENCH --corner C`, or a scratch deck where named).
     after the new counts). Cause: with SNK 110 cycles long the tester's 0.5 mA lifts VOUT from the
     SRC droop back into the window before the SNK strobe. The model was right and the listed word old.
     Fix: the bench and the documents list 01 11 10 01; PASS stays 0.
+68. **The sink_enable_net fault was not counted as caught by the sink loop bench** (clean-clone run of
+    b918b81, restricted to two cores: faults 2 of 3). Cause: with the sink never enabled loop_snk finds no
+    crossover, so pm_sink gets no value, and signoff's fault check counts only a row that goes from met to
+    missed. Fix: the fault names vout_error_mismatch, whose sink-only point then reads +901 to +981 mV
+    (ldo_dc at the three corners, 20 samples each, on a patched copy).
