@@ -348,11 +348,13 @@ sequencer's from its Icarus bench.
      - The iq run's operating point skips ngspice's failing gmin stepping; the tester's OFF_SRC current is
        0.25 mA and every dwell is re-derived, so the test runs 499 cycles instead of 708; psrr and
        psrr_centre judge their settling on 0.96 µs averages (the same 0.25 mV/µs) and start the tone at
-       4.5 µs; the long start-up ramp and the running start-up end sooner or step coarser where nothing
-       switches; the sink_enable_net fault is caught by ldo_dc's sink-only point instead of three test-mode
+       4.5 µs; the load bench's plateaus are 2 µs; the running start-up ends 1 µs sooner and the long
+       start-up ramp steps coarser where nothing switches; the sink_enable_net fault is caught by ldo_dc's sink-only point instead of three test-mode
        runs.
-     - The two-core clean-clone run in doc/runs.md section 5, beside the eight-core one of the same
-       commit.
+       Open: the two-core run still takes 96 minutes and 185 CPU-minutes, 7 % less CPU than before, not
+       half; ci_cost stays in signoff/pending.
+     - The two-core clean-clone run of b918b81 and the eight-core one of dce9e64 (the same benches) in
+       doc/runs.md section 5.
    * - T3
      - In IDLE the sequencer's clock gate is closed, so an upset flop or a glitched reset leaves CONV_EN,
        SRC_EN or SNK_EN wrong until the next test.

@@ -74,8 +74,8 @@ capacitors) and ff_hot (ff, 1.32 V, 85 °C, best-case resistors and capacitors).
 
 ## 4 Electrical characteristics
 
-The figures in this section come from the `signoff run signoff/cumreg.toml` of `.ci/run` on a clean clone,
-in which the LDO core is its extracted layout and every other block its schematic. Each figure names its bench and figure (bench.figure); the benches and their
+The figures in this section come from the `signoff run signoff/cumreg.toml` of `.ci/run` on a clean clone
+of commit b918b81 restricted to two cores, in which the LDO core is its extracted layout and every other block its schematic. Each figure names its bench and figure (bench.figure); the benches and their
 windows are described in doc/testmode.md, doc/sizing.md and the decks under benches/. Rows marked
 "project" are the design's own rows beyond the specification.
 
@@ -85,10 +85,10 @@ VOUT with 200 pF and a current sink with 1 ns edges.
 
 | parameter (bench.figure) | conditions | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|
-| output error, worst plateau (load.vout_err_mv) | 0.5, 1.5, 1.0 mA | −2.0 mV | −3.4 mV | +2.6 mV | ±25 mV |
+| output error, worst plateau (load.vout_err_mv) | 0.5, 1.5, 1.0 mA, 2 µs each | −2.3 mV | −3.8 mV | +2.8 mV | ±25 mV |
 | regulation point, LDO alone (ldo_dc.vout_err_mv) | source-only 1 mA, sink-only 0.5 mA, 20 mismatch samples | −5.1 … +3.3 mV | −5.5 … +2.9 mV | −4.9 … +3.9 mV | ±25 mV |
-| ripple (load.ripple_mv) | 1 mA plateau, four phases | 3.6 mV | 3.0 mV | 3.8 mV | ≤ 30 mV |
-| undershoot (load.undershoot_mv) | 0.5 → 1.5 mA in 1 ns | 13.2 mV | 6.2 mV | 5.2 mV | ≤ 60 mV |
+| ripple (load.ripple_mv) | 1 mA plateau, four phases | 3.4 mV | 2.8 mV | 3.8 mV | ≤ 30 mV |
+| undershoot (load.undershoot_mv) | 0.5 → 1.5 mA in 1 ns | 13.4 mV | 5.9 mV | 5.4 mV | ≤ 60 mV |
 | undershoot on the sink edge (step.undershoot_mv, project) | VIN 1.166 V, 0.5 → 1.5 mA | 15.7 mV | 13.4 mV | 15.5 mV | ≤ 60 mV |
 | dead-zone crossing after the step (load.t_cross_ns) | 0.5 → 1.5 mA | 225 ns | 19 ns | none needed | |
 | current both pass devices carry at once (load.overlap_ua) | whole load run | 1.9 µA | 0.9 µA | 3.4 µA | |
@@ -120,6 +120,7 @@ The quiescent current, the test comparator and the test mode are given in the ta
 | comparator offset σ, BELOW_HI side (cmp_offset.offset_hi_mv, project) | 30 mismatch samples, schematic | 1.93 mV | 0.95 mV | 4.62 mV | ≤ 6 mV |
 | test mode on cr_ip (testmode.pass) | sequencer co-simulated, section 6 | 1 | 1 | 1 | 1 |
 | test-mode states on cr_top (modes.word_ok, project) | enables from the bench | 1 | 1 | 1 | 1 |
+| output at 1 mA after the test ends (testmode.vout_normal_err_mv, project) | section 6 | +3.4 mV | +4.1 mV | +5.2 mV | ±25 mV |
 | model's ripple against the transistors (model.ripple_err_pct) | 1 mA, four phases, section 7 | 0.05 % | 10.8 % | 12.9 % | within 25 % |
 
 The sequencer's figures do not depend on a transistor corner and are given in the table below.
@@ -128,8 +129,8 @@ The sequencer's figures do not depend on a transistor corner and are given in th
 |---|---|---|---|
 | failed checks (seq_bench.failures) | Icarus bench, good and seven faulty parts, aborts, a second test | 0 | 0 |
 | unknown outputs after reset (seq_bench.x_outputs) | reset with the clock running, and in a test | 0 | 0 |
-| worst setup slack (flow.setup_slack_ns) | routed, slow 1.08 V 125 °C and fast 1.32 V −40 °C Liberty, 5 % derate, 50 MHz | 9.30 ns | ≥ 0 |
-| worst hold slack (flow.hold_slack_ns) | as above | 0.105 ns | ≥ 0 |
+| worst setup slack (flow.setup_slack_ns) | routed, slow 1.08 V 125 °C and fast 1.32 V −40 °C Liberty, 5 % derate, 50 MHz | 9.40 ns | ≥ 0 |
+| worst hold slack (flow.hold_slack_ns) | as above | 0.101 ns | ≥ 0 |
 | routing, antenna and electrical violations (flow.violations) | routed | 0 | 0 |
 
 The drawn core alone (`signoff run signoff/cr_ldo_core.toml`, its extracted netlist) regulates within −2.2
@@ -300,7 +301,7 @@ The model's phase margins are 4 to 7° above the loop benches' because it leaves
 At ss_cold it reads the transmission gates' resistance at 0.55 V and gives 78 Ω of output resistance
 against 54 Ω from the converter's own block run, while its efficiency and VOUT still agree. The locked
 ripple row of the load bench (section 4) takes the peak-to-peak of the whole 1 mA plateau, which still
-holds the settling after the load step, so it reads 3.6 / 3.0 / 3.8 mV against the 1.07 / 0.12 / 2.56 mV of
+holds the settling after the load step, so it reads 3.4 / 2.8 / 3.8 mV against the 1.07 / 0.12 / 2.56 mV of
 switching ripple that the model bench compares.
 
 A designer can run the model without a simulation from a parameter file that the model bench writes, for
@@ -336,9 +337,11 @@ row gates them.
 | decap gate leakage at ff_hot | 11 µA for 8.4 nF | 1 µA per 2 nF |
 | test-comparator offset σ at ff_hot | 4.3 mV (LO), 4.6 mV (HI) | 3 mV (the row's 6 mV holds) |
 | INV_N output pole at 0.25 mA, ss, −20 °C, 1.32 V | 29.6 MHz | 30 MHz |
-| one full-regulator transient | 5 to 8 min of one thread | 4 min |
-| testmode and iq runs | 12 to 13 min a corner, 20 min (in CI) | 4 min |
-| CI on 8 cores | 66 to 75 min, 402 to 465 CPU-minutes | 30 min and about 200 CPU-minutes |
+| one full-regulator transient | 5.2 min (psrr), up to 9.5 min (psrr_centre) | 4 min |
+| testmode and iq runs | 4.3 min alone, up to 7.5 min on two cores; iq 7.5 to 10 min | 4 min |
+| `.ci/run` restricted to two cores | 96 min, 185 CPU-minutes | 75 min |
+| efficiency away from 1 mA and 1.2 V, fixed strength | 16.6 % at 0.5 mA and 1.32 V (section 5) | 45 % from 0.5 to 1.5 mA |
+| CI on 8 cores | CI8_DS | 30 min and about 200 CPU-minutes |
 
 The test comparator is not drawn, so its rows simulate its schematic. The sequencer is placed and routed
 by the flow, but its runs in ngspice use its RTL (testmode) and its kit-cell netlist without wires (iq). Load-aware phase gating, which would lift the light-load efficiency, is later work, and

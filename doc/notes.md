@@ -251,7 +251,7 @@ signoff/cumreg.toml BENCH --corner C`, or a scratch deck where named).
     sequencer, and source stepping then converges. Fix: the iq deck sets `gminsteps=0`, which goes to
     source stepping at once: the same solution within 1 uV, 15 s. Set for every bench, the same option
     halved the loop sweeps at tt (6.5 to 3.3 s, margins within 0.001 deg), but at ss_cold source stepping
-    failed on 43 of the 180 mismatch operating points of loop_src_sweep, loop_snk_sweep and ldo_dc
+    failed in 43 of the 180 mismatch runs of loop_src_sweep, loop_snk_sweep and ldo_dc
     (clean-clone run of 0b2b1a0), so it stays in the iq deck alone.
 
 ## Test-mode timing with the tester's lag and the domain load

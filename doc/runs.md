@@ -95,37 +95,71 @@ light-load figures.
 
 ## 5 Cost of each bench in CI
 
-The table below gives each bench's share of the whole `signoff run signoff/cumreg.toml` in `.ci/run` on a
-clean clone of commit 0afbe0c with 8 cores, from its run folders' file times (eight runs side by side, one
-thread each). Running eight at once roughly doubles each run's time against a run alone.
+CI must finish within 120 minutes on a machine with two cores, and aims at 75. Three clean-clone runs of
+`.ci/run` (empty HOME, the locked limits beside the clone) measure it. The first is of commit ccb9896, the
+signed-off regulator before this work, on 8 cores while development runs shared the machine. The second is
+of commit b918b81, restricted to two cores with `taskset -c 0,1`. The third is of commit dce9e64 on 8 cores.
+dce9e64 differs from b918b81 only in the row that the sink_enable_net fault names and in the documents. The
+totals are the ones that .ci/run prints, and they are given in the table below.
 
-| bench | runs | simulated | longest run | sum of runs |
+| run | commit | cores | wall time | CPU time | verdict |
+|---|---|---|---|---|---|
+| before | ccb9896 | 8 | 2316 s (38.6 min) | 200.4 min | both configurations SIGNOFF PASS |
+| two cores | b918b81 | 2 | 5785 s (96.4 min) | 185.4 min | cumreg SIGNOFF FAIL: sink_enable_net not counted as caught (note 68) |
+| eight cores | dce9e64 | 8 | CI8_WALL | CI8_CPU | CI8_VERDICT |
+
+In the two-core run the spec check took 5326 s and the faults 409 s. The same signed-off commit had taken
+6238 s and 197 CPU-minutes on two cores on another machine, so this work cut CI's CPU time by about 7 %, not
+by half. Two cores need about 96 minutes, inside CI's limit of 120 and over the 75 that CI aims at.
+
+Each bench's share of the spec check is given in the table below, from its run folders' file times (sum of
+its runs' wall times, one ngspice thread a run). Runs share the machine's memory, and on two cores the
+testmode runs also share them with the Icarus process that d_cosim starts, so a run there takes up to twice
+its time alone (testmode at tt alone: 4.3 min).
+
+| bench | runs | simulated before → now | sum before (8 cores, ccb9896) | sum now (2 cores, b918b81) |
 |---|---|---|---|---|
-| psrr_centre | 3 | 3.2 µs of cr_conv, then 9 µs | 20.0 min | 58 min |
-| psrr | 3 | 9 µs | 16.3 min | 49 min |
-| load | 3 | 7.5 µs | 13.7 min | 39 min |
-| testmode | 3 | 16.3 µs, sequencer co-simulated | 13.0 min | 38 min |
-| startup_run | 3 | 5 µs | 8.1 min | 23 min |
-| startup | 6 | 6 µs and 55 µs | 5.5 min | 23 min |
-| loop_src_sweep | 60 | 3 operating points and AC | 0.9 min | 23 min |
-| eff | 4 | 3 µs | 5.7 min | 22 min |
-| step | 3 | 3.6 µs | 7.4 min | 22 min |
-| cmp_offset | 90 | an 11-step bisection | 0.3 min | 21 min |
-| iq | 1 | 3.5 µs beside the kit-cell sequencer | 20.4 min | 20 min |
-| model | 3 | five block runs, then 2.5 µs | 6.2 min | 17 min |
-| modes | 3 | 14.5 µs, converter stopped | 5.9 min | 16 min |
-| loop_snk_sweep | 60 | 3 operating points and AC | 0.8 min | 15 min |
-| ldo_dc | 60 | 2 operating points | 0.7 min | 15 min |
-| noload | 3 | 8 µs, converter stopped | 3.2 min | 9 min |
-| flow | 1 | the OpenROAD flow on 8 cores | 2.9 min | 3 min of wall time |
-| loop_src, loop_snk | 12 | operating point and AC | 0.2 min | 2 min |
-| seq_bench | 1 | Icarus | 0.0 min | 0 min |
-| all | 322 | | | 416 min |
+| psrr_centre | 3 | 3.2 µs of cr_conv, then 9 → 7.5 µs | 28.0 min | 26.9 min |
+| testmode | 3 | 16.3 → 12.4 µs | 21.3 min | 19.7 min |
+| psrr | 3 | 9 → 7.5 µs | 22.4 min | 15.2 min |
+| load | 3 | 7.5 → 6 µs | 15.8 min | 12.1 min |
+| cmp_offset | 90 | an 11-step bisection | 12.4 min | 11.0 min |
+| step | 3 | 3.6 µs | 12.8 min | 11.0 min |
+| loop_src_sweep | 60 | 3 operating points and AC | 13.4 min | 10.2 min |
+| iq | 1 | 3.5 µs, gmin stepping skipped | 14.0 min | 10.1 min |
+| model | 3 | five block runs, then 2.5 µs | 11.6 min | 9.6 min |
+| eff | 4 | 3 µs | 8.1 min | 8.6 min |
+| startup_run | 3 | 5 → 4 µs | 12.9 min | 8.1 min |
+| loop_snk_sweep | 60 | 3 operating points and AC | 9.1 min | 7.5 min |
+| startup | 6 | 6 µs; 55 µs at a 2 → 10 ns ceiling | 15.2 min | 7.3 min |
+| ldo_dc | 60 | 2 operating points | 7.9 min | 6.3 min |
+| modes | 3 | 14.5 → 9.98 µs | 8.1 min | 5.4 min |
+| noload | 3 | 8 µs, converter stopped | 4.8 min | 5.3 min |
+| flow | 1 | the OpenROAD flow | 2.9 min | 1.8 min |
+| loop_src, loop_snk, seq_bench | 13 | | 0.9 min | 0.8 min |
+| all | 322 | | 221.8 min | 177.2 min |
 
-The faults then took 1306 s of wall time: the sink_enable_net fault reruns testmode at three corners
-(21.8 min), cfly_tenth the eff bench at three corners (9.3 min), and seq_verdict_order the sequencer bench.
-That CI run took 4506 s of wall time and 465 CPU-minutes in all (as .ci/run prints them), and the next
-clean-clone run, of commit c18f7a5, 3964 s and 402 CPU-minutes, against the 30 minutes and about 200
-CPU-minutes that CI aims at (signoff/pending). A machine with 2 cores would need three and a half to
-four hours, beyond CI's limit of two. Before the start-up bench began its clock at the end of the ramp, the
-50 µs ramp at ff_hot had not finished in 20 minutes.
+The faults took 609 s of wall time before, most of it three testmode runs for sink_enable_net. That fault
+now reruns ldo_dc's 60 short runs (about 6 CPU-minutes).
+
+The shorter runs moved these figures, all at the three corners (tt / ss_cold / ff_hot):
+- load, 2 µs plateaus instead of 2.5 µs: vout_err_mv −2.00 / −3.41 / +2.55 became −2.34 / −3.80 / +2.75,
+  undershoot_mv 13.2 / 6.2 / 5.2 became 13.4 / 5.9 / 5.4, ripple_mv 3.6 / 3.0 / 3.8 became 3.4 / 2.8 / 3.8.
+  The settled averages now hold more of each step's 0.5-0.8 µs tail.
+- psrr, tone at 4.5 µs instead of 6 µs: 15.641 / 26.6 / 32.6 dB became 15.641 / 26.638 / 32.577 dB, and
+  psrr_centre 15.3 / 16.2 / 16.6 became 15.289 / 16.197 / 16.58 dB. The settling rule before the tone is
+  now two 0.96 µs averages within 0.24 mV, the same 0.25 mV/µs as the two 2 µs averages within 0.5 mV
+  that it replaces.
+- startup_run, ending 3 µs after the ramp: unchanged (0.11 / 0.00 / 0.16 µs). startup's 50 µs ramp at a
+  10 ns ceiling: unchanged (0.00 µs at every corner).
+- iq with gmin stepping skipped: 61.1 µA, unchanged.
+- The test mode changed its timing (doc/testmode.md sections 1 and 2), so its figures are new rather than
+  moved.
+
+Three further levers were measured and not taken. On 1 µs of the load deck at tt, method=trap took 3713 time
+points against gear's 4948 (20 % less CPU) and reltol = 2e-3 took 3962 (16 % less), but either changes every
+transient figure and needs every row rerun to show that none moves (gear was taken with the default reltol in
+note 22). Skipping gmin stepping in every bench halved the loop sweeps at tt but failed 43 of the 180 mismatch
+runs at ss_cold (note 64). Typed steady-state initial conditions for the psrr deck (VOUT and EA
+per corner) let the tone start at 3.2 µs at ss_cold and ff_hot but stopped the run at tt with the time step
+too small (note 61).

@@ -138,10 +138,12 @@ gate's enable can upset only that flop.
 ## 5 Sequencer verification
 
 The Icarus bench (tb/, `make seq_bench`) runs cr_testseq with the kit's cell models against a model of
-the regulator's verdicts. The model integrates the tester's current into 9 nF, lets an enabled source pull
-VOUT up and an enabled sink pull it down towards 0.55 V, and so carries each state's end level into the
-next. On each rising CLK_CMP it compares VOUT with the windows and gives the verdicts 3 ns later, or
-unknown if the strobe comes before the state's worst settling time in section 2. The parts run are listed in the table below with the WORD each must give.
+the regulator's verdicts. The model integrates the tester's current, applied 100 ns after each state
+change, and the domain's 20 µA into 9 nF, lets an enabled source pull VOUT up and an enabled sink pull it
+down towards 0.55 V, and so carries each state's end level into the next. On each rising CLK_CMP it
+compares VOUT with the windows and gives the verdicts 3 ns later, or unknown if the strobe comes before
+the state's worst settling or exit time in section 2. The parts run are listed in the table below with the
+WORD each must give.
 
 | part | WORD | PASS |
 |---|---|---|
