@@ -61,7 +61,8 @@ output, the test-mode states on cr_top and the output after the test ends) are m
 inside CI's limit of 120 minutes but over the 75 that it aims at. Its fault check counted two of the three
 faults of signoff/cumreg.toml, because sink_enable_net failed only a row that it left unmeasured. The fault
 now names the LDO's regulation row (doc/notes.md, note 68), and the clean-clone run of that commit on
-8 cores CI8_SENTENCE (doc/runs.md section 5). The drawn core alone (`signoff run
+8 cores took 2444 s and 248 CPU-minutes and ended SIGNOFF PASS for both configurations, with 30 of
+30 rows and 3 of 3 faults (doc/runs.md section 5). The drawn core alone (`signoff run
 signoff/cr_ldo_core.toml`) ends SIGNOFF PASS.
 
 CI prints signoff/pending, which holds the budgets of the design that no row gates, the CI time, and the

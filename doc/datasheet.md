@@ -341,7 +341,7 @@ row gates them.
 | testmode and iq runs | 4.3 min alone, up to 7.5 min on two cores; iq 7.5 to 10 min | 4 min |
 | `.ci/run` restricted to two cores | 96 min, 185 CPU-minutes | 75 min |
 | efficiency away from 1 mA and 1.2 V, fixed strength | 16.6 % at 0.5 mA and 1.32 V (section 5) | 45 % from 0.5 to 1.5 mA |
-| CI on 8 cores | CI8_DS | 30 min and about 200 CPU-minutes |
+| CI on 8 cores | 41 min, 248 CPU-minutes (dce9e64) | 30 min and about 200 CPU-minutes |
 
 The test comparator is not drawn, so its rows simulate its schematic. The sequencer is placed and routed
 by the flow, but its runs in ngspice use its RTL (testmode) and its kit-cell netlist without wires (iq). Load-aware phase gating, which would lift the light-load efficiency, is later work, and

@@ -106,9 +106,12 @@ totals are the ones that .ci/run prints, and they are given in the table below.
 |---|---|---|---|---|---|
 | before | ccb9896 | 8 | 2316 s (38.6 min) | 200.4 min | both configurations SIGNOFF PASS |
 | two cores | b918b81 | 2 | 5785 s (96.4 min) | 185.4 min | cumreg SIGNOFF FAIL: sink_enable_net not counted as caught (note 68) |
-| eight cores | dce9e64 | 8 | CI8_WALL | CI8_CPU | CI8_VERDICT |
+| eight cores | dce9e64 | 8 | 2444 s (40.7 min) | 248.2 min | both configurations SIGNOFF PASS (30 of 30 rows, 3 of 3 faults) |
 
-In the two-core run the spec check took 5326 s and the faults 409 s. The same signed-off commit had taken
+In the two-core run the spec check took 5326 s and the faults 409 s; in the eight-core run 1910 s and 480 s.
+Its first 20 minutes shared the machine with a faults-only check on two cores, which was stopped because it
+reruns the whole clean spec first. Eight runs side by side cost more CPU time than two (248 against 185
+CPU-minutes), as the runs share the memory. The same signed-off commit had taken
 6238 s and 197 CPU-minutes on two cores on another machine, so this work cut CI's CPU time by about 7 %, not
 by half. Two cores need about 96 minutes, inside CI's limit of 120 and over the 75 that CI aims at.
 
