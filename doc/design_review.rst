@@ -351,7 +351,7 @@ sequencer's from its Icarus bench.
        4.5 µs; the load bench's plateaus are 2 µs; the running start-up ends 1 µs sooner and the long
        start-up ramp steps coarser where nothing switches; the sink_enable_net fault is caught by ldo_dc's sink-only point instead of three test-mode
        runs.
-       Open: the two-core run still takes 96 minutes and 185 CPU-minutes, 7 % less CPU than before, not
+       Open: the two-core run still takes 96 minutes and 185 CPU-minutes, 6 % less CPU than before, not
        half; ci_cost stays in signoff/pending.
      - The two-core clean-clone run of b918b81 and the eight-core one of dce9e64 (the same benches) in
        doc/runs.md section 5.

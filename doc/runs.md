@@ -112,7 +112,7 @@ In the two-core run the spec check took 5326 s and the faults 409 s; in the eigh
 Its first 20 minutes shared the machine with a faults-only check on two cores, which was stopped because it
 reruns the whole clean spec first. Eight runs side by side cost more CPU time than two (248 against 185
 CPU-minutes), as the runs share the memory. The same signed-off commit had taken
-6238 s and 197 CPU-minutes on two cores on another machine, so this work cut CI's CPU time by about 7 %, not
+6238 s and 197 CPU-minutes on two cores on another machine, so this work cut CI's CPU time by about 6 %, not
 by half. Two cores need about 96 minutes, inside CI's limit of 120 and over the 75 that CI aims at.
 
 Each bench's share of the spec check is given in the table below, from its run folders' file times (sum of
