@@ -104,7 +104,7 @@ seq_vvp:
 # every verdict reads 1. Stepping there on transistors would cost over an hour of ngspice.
 seq_end: seq_netlist
 	$(PYTHON) -m measure.seq_state build/rtl/cr_testseq.spice xip.xseq state=4 count=0 word=255 \
-		pass=0 done=1 test_meta=1 test_sync=1 clk_cmp=0 conv_en=0 src_en=1 snk_en=1 \
+		pass=0 done=1 test_meta=1 test_sync=1 qualify_count=0 clk_cmp=0 conv_en=0 src_en=1 snk_en=1 \
 		> build/rtl/cr_testseq_end.tmp && mv build/rtl/cr_testseq_end.tmp build/rtl/cr_testseq_end.inc
 
 #---- Records outside CI --------------------------------------------------------

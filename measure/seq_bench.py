@@ -19,17 +19,22 @@ TOP = "cr_testseq_tb"
 PARTS = ["good", "lo_stuck_0", "lo_stuck_1", "hi_stuck_0", "hi_stuck_1", "leaky_sink",
          "dead_source", "dead_sink", "good_again", "good_after_reset"]
 GOOD_RUNS = ["good", "good_again", "good_after_reset"]
-ABORTS = ["abort_src", "abort_snk", "abort_off_src", "abort_off", "abort_strobe"]
+ABORTS = ["abort_src", "abort_snk", "abort_off_src", "abort_off", "abort_strobe", "abort_last_edge"]
 RESETS = ["during", "after", "in_test", "after_test"]
-REFRESHES = ["conv_en", "src_en", "snk_en", "clk_cmp", "count", "end_conv_en", "end_src_en",
-             "end_exit"]
+REFRESHES = ["conv_en", "src_en", "snk_en", "clk_cmp", "count", "qualify_count", "end_conv_en",
+             "end_src_en", "end_count", "end_qualify_count", "end_exit"]
 PULSES = ["pulse_1", "pulse_15", "pulse_longest", "qualify_edge"]
+LOW_RUNS = ["low_1", "low_15", "low_longest"]
+END_LOWS = ["end_low_1", "end_low_15", "end_low_longest", "end_low_exact"]
 
 CHECKS = (["reset." + name for name in RESETS] + ["idle_quiet"]
           + ["refresh." + name for name in REFRESHES] + PULSES
           + [f"{part}.{aspect}" for part in PARTS for aspect in ("start", "sequence", "result", "exit")]
           + [f"{part}.end_quiet" for part in GOOD_RUNS]
-          + ["release_at_done"] + ABORTS + [f"{name}_quiet" for name in ABORTS] + ["state_steps"])
+          + ["release_at_done", "done_edge"]
+          + [f"{run}.{aspect}" for run in LOW_RUNS
+             for aspect in ("start", "src", "snk", "off_src", "off", "result", "exit")]
+          + END_LOWS + ABORTS + [f"{name}_quiet" for name in ABORTS] + ["state_steps", "done_order"])
 
 PASS_LINE = re.compile(r"PASS (\S+)")
 FAIL_LINE = re.compile(r"FAIL (\S+):(.*)")

@@ -55,6 +55,8 @@ def test_bench_failures_and_unknowns():
     "",
     bench_text().replace("SUMMARY", "SUMMERY"),
     bench_text(drop="good.sequence"),
+    bench_text(drop="done_order"),
+    bench_text(drop="low_15.off_src"),
     bench_text(extra=["PASS good.sequence"]),
     bench_text(extra=["VCD info: dumpfile cr_testseq_tb.vcd opened for output."]),
     bench_text(extra=["FAIL watchdog: the bench did not finish"]),
