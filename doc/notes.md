@@ -274,3 +274,16 @@ signoff/cumreg.toml BENCH --corner C`, or a scratch deck where named).
     crossover, so pm_sink gets no value, and signoff's fault check counts only a row that goes from met to
     missed. Fix: the fault names vout_error_mismatch, whose sink-only point then reads +901 to +981 mV
     (ldo_dc at the three corners, 20 samples each, on a patched copy).
+
+## Test-mode sequencer, third cut (qualified fall, DONE after the result)
+
+69. **Three of the four states of a pulsed test passed a sequencer that dropped every strobe** (seq_bench
+    on a copy whose strobe still waited for the synchronised TEST_EN, with a 1-period low in each state).
+    The one failure was reported under SRC and named SNK. Cause: Icarus 13 loses what a task writes
+    through an inout argument bound to an element of a string array, here inside a fork. Fix: each state's
+    errors have a string of their own.
+70. **A qualifying count left standing in a parked END passed the short-low cases** (seq_bench on a copy
+    whose END parking condition left out the qualifying counter: end_low_1 passed with the count at 1 and
+    the gate shut). Cause: the cases checked the outputs and that no flop moved, and the next opening of
+    the gate clears the count on its first edge anyway. Fix: the quiet check requires both counters at
+    zero, and every short pulse must run the gate for exactly its length plus three edges.

@@ -56,8 +56,8 @@ cycles, in 20 ns periods and rounded up, as the table below shows.
 | OFF_SRC | 1330 ns exit (ff_hot) | 2700 ns | 136 | 2.72 µs |
 | OFF | 1991 ns exit (tt) | 4022 ns | 205 | 4.10 µs |
 
-The sequence takes 499 cycles (9.98 µs), against 708 cycles before the OFF_SRC current was raised from 0.1
-to 0.25 mA. The modes bench's post script refuses SRC or SNK when VOUT stays settled for less time before
+The four dwells take 499 cycles (9.98 µs), against 708 before the OFF_SRC current was raised from 0.1 to
+0.25 mA, and DONE rises one cycle after them (section 4). The modes bench's post script refuses SRC or SNK when VOUT stays settled for less time before
 the strobe than it took to settle, so the bench checks the 2x margin of those two counts at every corner.
 SNK's settling grew from 0.69 to 1.04 µs once the tester's lag was counted: for 100 ns after SRC ends the
 tester still sinks 1 mA with the source off.
@@ -73,9 +73,9 @@ normal mode are shown on cr_ip in section 6.
 ## 4 Sequencer
 
 cr_testseq (rtl/cr_testseq.sv) runs the sequence from the 50 MHz clock. TEST_EN passes a two-flop
-synchroniser, and the state register, one down-counter and the result registers all run from a clock gated
-by a kit ICG (sg13g2_lgcp_1). RST_N clears every flop asynchronously and puts every output at its IDLE
-value.
+synchroniser, and the state register, the dwell counter, the qualifying counter and the result registers
+all run from a clock gated by a kit ICG (sg13g2_lgcp_1). RST_N clears every flop asynchronously and puts
+every output at its IDLE value.
 
 The states, their codes on STATE[2:0] and the outputs in each are listed in the table below. STATE is the
 state register itself and the tester's load select.
@@ -83,16 +83,16 @@ state register itself and the tester's load select.
 | state | STATE | cycles | CONV_EN | SRC_EN | SNK_EN | tester on VOUT |
 |---|---|---|---|---|---|---|
 | IDLE | 000 | | 1 | 1 | 1 | off |
-| SRC | 001 | 48 | 0 | 1 | 0 | sinks 1 mA |
-| SNK | 011 | 110 | 0 | 0 | 1 | sources 0.5 mA |
-| OFF_SRC | 111 | 136 | 0 | 0 | 0 | sources 0.25 mA |
-| OFF | 110 | 205 | 0 | 0 | 0 | sinks 0.5 mA |
+| SRC | 001 | SRC_CYCLES | 0 | 1 | 0 | sinks 1 mA |
+| SNK | 011 | SNK_CYCLES | 0 | 0 | 1 | sources 0.5 mA |
+| OFF_SRC | 111 | OFF_SRC_CYCLES | 0 | 0 | 0 | sources 0.25 mA |
+| OFF | 110 | OFF_CYCLES | 0 | 0 | 0 | sinks 0.5 mA |
 | END | 100 | | 0 | 1 | 1 | off |
 | EXIT | 010 | 1 | 1 | 1 | 1 | off |
 | EXIT_OFF_SRC | 101 | 1 | 1 | 1 | 1 | off |
 
-The cycle counts are parameters (SRC_CYCLES, SNK_CYCLES, OFF_SRC_CYCLES, OFF_CYCLES), each from 3 to 512.
-CLK_CMP is high for the second-last cycle of each test state, and the verdict pair {ABOVE_LO, BELOW_HI}
+The four dwell counts are parameters, each from 3 to 512, and their present values are derived in section
+2. CLK_CMP is high for the second-last cycle of each test state, and the verdict pair {ABOVE_LO, BELOW_HI}
 is stored on the state's last edge, one clock period after the strobe falls. The enables are registered,
 so a change of state reaches the analog without decode glitches.
 
@@ -111,28 +111,48 @@ The result outputs are given in the table below.
 | WORD[5:4] | SNK verdicts |
 | WORD[3:2] | OFF_SRC verdicts |
 | WORD[1:0] | OFF verdicts |
-| DONE | set on entering END |
 | PASS | set on entering END when the six stored bits and the OFF pair taken on that edge read 11 11 10 01 |
+| DONE | set on the second edge in END, one clock period after PASS and WORD[1:0] |
 
-A test starts only once TEST_EN has been read high on QUALIFY_CYCLES = 17 clock edges in a row. In IDLE
-the down-counter counts these samples and is reloaded whenever the synchronised TEST_EN reads low. A TEST_EN
-pulse shorter than 16 clock periods is sampled at most 16 times and changes nothing, including DONE, PASS
-and WORD, while a pulse of 17 periods or more starts the test. SRC is entered on the 19th clock edge after
-TEST_EN rises (QUALIFY_CYCLES + 2), 360 to 380 ns later at 50 MHz, and a good part's DONE follows 708
-cycles after that.
+DONE, PASS and WORD reach the tester through separate flops and output paths, so a tester that samples at
+its own time must not see DONE move on the same edge as the result. DONE therefore rises one clock period
+after PASS and the OFF pair are stored, and it falls on the edge that enters SRC, one period before PASS
+and WORD are cleared. Whenever DONE reads 1, PASS and WORD have held their final values for at least a
+period. END entered from OFF loads the dwell counter with 1 for its first cycle, which times DONE and also
+tells this END from the one on the abort route.
 
-WORD, DONE and PASS are cleared on the edge that enters SRC. END holds SRC_EN and SNK_EN high with the
-converter stopped, so the LDO holds VOUT until TEST_EN falls. When TEST_EN falls, in END or partway through
-any state, CONV_EN, SRC_EN and SNK_EN are high and CLK_CMP low from the third clock edge on, and STATE
-reads IDLE by the fifth. WORD, DONE and PASS keep their values until the next test starts, so an aborted
-test leaves DONE low and the pairs latched so far in WORD.
+TEST_EN is qualified in both directions. Each state stands for a TEST_EN level, high in the four test
+states and in a finished END and low in IDLE and on the abort route. The qualifying counter counts the
+synchronised samples in a row that differ from that level, and any sample that agrees clears it. The
+QUALIFY_CYCLES-th such sample (the 17th) starts a test in IDLE, aborts a test state or returns a finished
+END to IDLE. A TEST_EN pulse of fewer than 17 clock periods, high in IDLE or low in any other state, is
+sampled at most 16 times and changes nothing. In IDLE DONE, PASS and WORD are kept, and in a test state or
+in END the counts, strobes, verdicts, enables and result run on as without the pulse. A new test
+therefore starts only after TEST_EN has been qualified low and then qualified high.
 
-The gate opens while the sequencer steps and whenever TEST_EN, or either synchroniser flop, disagrees with
-the state. It also opens in IDLE and END while CONV_EN, SRC_EN, SNK_EN, CLK_CMP or, in IDLE, the counter
-differs from its parked value, so that an upset flop or a partial reset is rewritten on the next edge
-instead of leaving the regulator without its converter, source or sink. Otherwise the gate is closed in
-IDLE (normal mode) and in END, and only the ICG toggles. Whenever the gate is closed, every flop but the
-first synchroniser flop already holds its next value, so a runt clock pulse from a late change of the
+SRC is entered on the 19th clock edge after TEST_EN rises (QUALIFY_CYCLES + 2), 360 to 380 ns later at 50
+MHz. A good part's DONE follows SRC_CYCLES + SNK_CYCLES + OFF_SRC_CYCLES + OFF_CYCLES + 1 cycles after
+that, 500 cycles with the present counts, so DONE rises on the 519th edge after TEST_EN (10.36 to 10.38
+µs).
+
+END holds SRC_EN and SNK_EN high with the converter stopped, so the LDO holds VOUT until TEST_EN falls. A
+qualified fall, in END or partway through any state, acts on the 19th clock edge after TEST_EN falls
+(QUALIFY_CYCLES + 2), 360 to 380 ns later. From that edge CONV_EN, SRC_EN and SNK_EN are high and CLK_CMP
+low, and STATE reads IDLE then, one edge later through EXIT or two through EXIT_OFF_SRC and END. Until
+that edge the state runs on and gives any strobe or verdict that falls due. A low that qualifies on the
+edge that would raise the strobe or store the pair aborts the state without either. WORD, DONE and PASS
+keep their values until the next test starts, so an aborted test leaves DONE low and the pairs latched so
+far in WORD, and a finished test returns to IDLE with the DONE, PASS and WORD that the tester read.
+
+The gate opens while the sequencer steps and whenever TEST_EN, or either synchroniser flop, disagrees
+with the level of the state. It also opens in IDLE and END while CONV_EN, SRC_EN, SNK_EN, CLK_CMP or
+either counter differs from its parked value, so that an upset flop or a partial reset is rewritten on the
+next edge instead of leaving the regulator without its converter, source or sink. Otherwise the gate is
+closed in IDLE (normal mode) and in END, and only the ICG toggles. A pulse too short to qualify opens it
+for one edge per sample of the pulse and three more. Two of them carry the pulse's ends through the
+synchroniser, and the last clears the qualifying counter on the first sample that agrees again, after
+which every flop is at its parked value and the gate shuts. Whenever the gate is closed, every flop but
+the first synchroniser flop already holds its next value, so a runt clock pulse from a late change of the
 gate's enable can upset only that flop.
 
 ## 5 Sequencer verification
@@ -156,27 +176,37 @@ WORD each must give.
 | dead source | 01 11 10 01 | 0 |
 | dead sink | 11 10 10 01 | 0 |
 
-Each test checks the start (SRC on the 19th edge, the previous result kept until then and cleared on
-entering SRC), every state's enables and exact cycle count, a single one-cycle strobe in the second-last
-cycle, DONE and PASS, and the return to IDLE with the result kept. The further cases are listed in the
-table below. The dwell counts, the qualifying count and the abort points are read from the sequencer's
-parameters.
+Each test checks the start, every state's enables and exact cycle count, a single one-cycle strobe in the
+second-last cycle, the result and the return to IDLE. SRC must come on the 19th edge, with the previous
+result kept until then, DONE cleared on entering SRC and PASS and WORD one edge later. END's first cycle
+must show the final PASS and WORD with DONE still low, and DONE and PASS must read right from the second.
+After TEST_EN falls, END must hold with the result kept until the 19th edge, then give normal mode and
+IDLE with the result kept. The further cases are listed in the table below. The dwell counts, the
+qualifying count and the abort points are read from the sequencer's parameters.
 
 | check | case |
 |---|---|
-| refresh.conv_en, .src_en, .snk_en, .clk_cmp, .count | the flop upset in IDLE by force and release is rewritten within three edges, and the gate then stays shut |
-| refresh.end_conv_en, .end_src_en, .end_exit | the same in END, then the release |
-| pulse_1, pulse_15, pulse_longest | TEST_EN pulses of 1, 15 and 16 periods after a good test change no output and leave the gate shut |
-| qualify_edge | a pulse of exactly 17 periods enters SRC for one cycle, clears the result and returns to IDLE without a strobe |
-| release_at_done | TEST_EN falls on the first falling edge that sees DONE: normal mode by the third edge, strobe low, result kept |
-| abort_src, abort_snk, abort_off_src, abort_off | TEST_EN falls halfway through the state: normal mode by the third edge and held, IDLE by the fifth, no strobe, the partial result kept |
-| abort_strobe | the synchronised TEST_EN falls on the edge before the one that would raise the SNK strobe |
+| refresh.conv_en, .src_en, .snk_en, .clk_cmp, .count, .qualify_count | the flop or counter upset in IDLE by force and release is rewritten within three edges, and the gate then stays shut |
+| refresh.end_conv_en, .end_src_en, .end_count, .end_qualify_count, .end_exit | the same in END, then the release |
+| pulse_1, pulse_15, pulse_longest | TEST_EN high for 1, 15 and 16 periods in IDLE after a good test changes no output and runs the gate for the pulse's length plus three edges |
+| qualify_edge | TEST_EN high for exactly 17 periods enters SRC and clears the result, and the low that follows aborts SRC after 17 cycles without a strobe |
+| low_1, low_15, low_longest (.start, .src, .snk, .off_src, .off, .result, .exit) | a good test with TEST_EN low for 1, 15 or 16 periods in each test state, across the edge that raises the strobe and, for the longer lows, the verdict edge and the next state's start: every state, the result and the exit are as without the lows |
+| end_low_1, end_low_15, end_low_longest | in a finished END, TEST_EN low for 1, 15 or 16 periods and then high again: END, its enables and the result hold for the pulse, the 19 edges a start would take and 30 more, with no strobe, and the gate runs for the pulse's length plus three edges |
+| end_low_exact | in a finished END, TEST_EN low for exactly 17 periods: IDLE on the 19th edge with DONE, PASS and WORD kept, and TEST_EN high straight after starts the next test 19 edges after its rise |
+| release_at_done | TEST_EN falls on the first falling edge that sees DONE: END held until the 19th edge, then normal mode with the strobe low and the result kept |
+| done_edge | a tester sampling on falling edges reads PASS = 1 and WORD = 11 11 10 01 one clock before DONE's edge, and DONE, PASS, WORD and STATE final one clock after it |
+| abort_src, abort_snk, abort_off_src, abort_off | the low qualifies halfway through the state: the state runs on until that edge, then normal mode and held, IDLE within two more edges, no strobe, the partial result kept |
+| abort_strobe | the low qualifies on the edge that would raise the SNK strobe: no strobe and no SNK pair |
+| abort_last_edge | the low qualifies on OFF's last edge: EXIT instead of END, no OFF pair and DONE low |
 | state_steps | every change of STATE outside reset moves one bit, and each step of the test and of the abort routes was made |
+| done_order | over the whole bench, PASS and WORD change only after DONE has been low for a clock period, DONE rises only after they have held for one, and each rise of DONE shows the part's own result |
 
-The bench also runs a second good test after the faulty parts and checks that neither the gated clock nor
-any flop moves in IDLE and in END. The reset test checks the outputs with RST_N low and the clock running,
-after its release, and after a reset in the middle of a test. The bench prints `failures` and `x_outputs`
-(unknown output bits in the reset test).
+The bench also runs a second good test after the faulty parts and checks that both counters are at zero
+and that neither the gated clock nor any flop moves in IDLE and in END. The reset test checks the outputs
+with RST_N low and the clock running, after its release, and after a reset in the middle of a test. The
+bench prints `failures` and `x_outputs` (unknown output bits in the reset test). The zero-delay flops of
+the bench move on one edge whatever their order in silicon, so done_order judges the order in whole clock
+periods.
 
 The flow (`make flow`, flow/run.py) takes cr_testseq through the kit's OpenROAD flow scripts on an 80 x
 79 µm core. It times the routed design at the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty
@@ -211,7 +241,7 @@ Its inputs switch at mid-rail, and its outputs change 150 ps after their cause w
 released at 40 ns, and TEST_EN rises at 0.2 µs with the converter running from its initial state. The
 tester decodes STATE into the loads of section 1 with 1 ns edges and applies each 100 ns after STATE
 changes, the longest lag that section 1 allows, and a further 20 µA stands for the quiet always-on domain
-throughout. TEST_EN falls at 11.1 µs, 0.54 µs into END, and 100 ns later the tester loads the restored
+throughout. TEST_EN falls at 11.1 µs, 0.54 µs after DONE, and 100 ns later the tester loads the restored
 regulator with 1 mA for the last 1.2 µs of the run. The bench prints the sequencer's own PASS and WORD just
 before TEST_EN falls, and reads CONV_EN, SRC_EN, SNK_EN, CLK_CMP and the result again at the end of the
 run. The worst of the last six 80 ns averages of VOUT under the 1 mA load is the normal-mode figure (row
@@ -223,30 +253,36 @@ testmode.txt). VOUT before TEST_EN falls is an average over two converter period
 |---|---|---|---|
 | PASS | 1 | 1 | 1 |
 | WORD | 11 11 10 01 | 11 11 10 01 | 11 11 10 01 |
-| DONE after TEST_EN | 10.34 µs | 10.34 µs | 10.34 µs |
+| DONE after TEST_EN | 10.36 µs | 10.36 µs | 10.36 µs |
 | strobes on CLK_CMP | 4 | 4 | 4 |
-| CONV_EN high after TEST_EN falls | 40 ns | 40 ns | 40 ns |
+| CONV_EN high after TEST_EN falls | 360 ns | 360 ns | 360 ns |
 | normal mode and result kept at the end | yes | yes | yes |
 | VOUT at the four strobes | 0.544, 0.552, 0.620, 0.380 V | 0.546, 0.552, 0.624, 0.314 V | 0.544, 0.552, 0.615, 0.387 V |
 | VOUT before TEST_EN falls (LDO alone, recovering from OFF) | 0.5856 V | 0.5779 V | 0.5770 V |
-| VOUT error at 1 mA after the release (vout_normal_err_mv) | +3.36 mV | +4.06 mV | +5.16 mV |
+| VOUT error at 1 mA after the release (vout_normal_err_mv) | +2.67 mV | +3.12 mV | +8.08 mV |
 
 In END the LDO brings VOUT back from the OFF level with an overshoot to at most 0.591 V (ss_cold), and
-TEST_EN falls before it has settled. The converter, back from the third clock edge, and the LDO then hold
-VOUT within ±25 mV under the tester's 1 mA, as the last row shows. Any XSPICE device lowers
+TEST_EN falls before it has settled. The LDO alone carries the tester's 1 mA from 100 ns after the fall
+until the qualified low brings the converter back, 360 ns after the fall, and VOUT peaks at 0.593 V
+(ss_cold) in that time. The converter and the LDO then hold VOUT within ±25 mV under the load, as the last
+row shows. The judged averages start 0.46 µs after the converter's restart, where VOUT is still settling,
+and at ff_hot the six averages fall from +8.1 to +4.0 mV. DONE rises 20 ns after PASS and WORD[0] at
+every corner (testmode.txt). Any XSPICE device lowers
 ngspice's trtol from 7 to 1, so the deck sets xtrtol back to 7.
 
 The iq bench (benches/iq.sp) runs cr_ip with the sequencer's kit-cell netlist (`make seq_netlist`) as
 transistors. In IDLE the sequencer holds CONV_EN high and the converter runs, so the iq state (no load,
 converter stopped, clock running, sequencer idle) is END with TEST_EN still high. The run starts in END
-rather than stepping there. Its 28 flip-flops are set by .ic lines from `make seq_end`
+rather than stepping there. Its 33 flip-flops are set by .ic lines from `make seq_end`
 (measure/seq_state.py), which stops if a flip-flop or a named value is left over, and RST_N and TEST_EN are
 high from the start. The comparator latches start at the verdicts of a test with no tester load. Stepping
 through the sequence on the kit-cell netlist is out of reach. At the default reltol it stopped with
 'timestep too small' at VIN on the first clock edges of SRC. At reltol 1e-4 the netlist alone cost about
-600 s of ngspice a simulated microsecond, so the 14 µs sequence would take over two hours.
+600 s of ngspice a simulated microsecond, so the 10.4 µs from TEST_EN to DONE would take over an hour and
+a half.
 
 From the initial state VOUT slides through the dead zone on the decap's leakage, so a 50 µA kick from the
 tester for 0.6 µs first puts the source device on. The input current is averaged from 1.5 to 3.5 µs, over
 which VOUT moves 0.10 mV. It reads 61.1 µA at tt against the specification's 80 µA. The current is still
-settling in that window and reads 59.8 µA over its last 0.25 µs. The run took 17 min of one thread.
+settling in that window and reads 59.8 µA over its last 0.25 µs. The run took 20 min of one thread, with
+another run on the second core.
