@@ -3,6 +3,7 @@
 *-------------------------------------------------------------------------------
 .param conv_en=0 src_en=1 snk_en=0
 .include benches/top_bench.inc
+.include benches/stopped_op.inc
 
 *---- Stimulus ------------------------------------------------------------------
 vsup   vin_src  0     {vdd}

@@ -5,6 +5,7 @@
 * models once instead of three times.
 .param conv_en=0 src_en=1 snk_en=1
 .include benches/top_bench.inc
+.include benches/stopped_op.inc
 
 *---- Stimulus ------------------------------------------------------------------
 vsup   vin_src  0     {vdd}
