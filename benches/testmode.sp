@@ -6,17 +6,18 @@
 .include cells/cr_top.sp
 .include cells/cr_ip.sp
 .include benches/cr_testseq_cosim.inc
+.include benches/normal_ic.inc
 
 *---- Tester timing -------------------------------------------------------------
 * SRC starts on the 19th clock edge after TEST_EN rises (17 qualifying samples and
-* two of synchronising) and DONE rises 499 dwell cycles later, at 10.56 us. The
-* tester reads the result in END, releases TEST_EN 0.54 us after DONE and loads
-* the restored regulator with 1 mA, 100 ns late, for 1.2 us.
+* two of synchronising), at 0.56 us, and DONE rises 527 dwell cycles later, at
+* 11.10 us. The tester reads the result in END, releases TEST_EN 0.56 us after DONE
+* and loads the restored regulator with 1 mA, 100 ns late, for 1.2 us.
 .param t_reset   = 40n      ; RST_N released
 .param t_test    = 200n     ; TEST_EN raised
-.param t_release = 11.1u    ; TEST_EN dropped
+.param t_release = 11.66u   ; TEST_EN dropped
 .param t_lag     = 100n     ; tester load after a change
-.param t_stop    = 12.4u
+.param t_stop    = 12.96u
 .param t_edge    = 100p
 
 *---- Supply, clock, reference, windows -----------------------------------------
@@ -75,12 +76,21 @@ idom   vl    0     20u
 irel   vl    0     pwl(0 0  {t_release+t_lag} 0  {t_release+t_lag+1n} 1m)
 
 *---- Initial state -------------------------------------------------------------
-* The converter's state of benches/conv_ic.inc, one level down.
-.ic v(xip.xtop.xconv.xs0.top)=0.55 v(xip.xtop.xconv.xs0.bot)=0
-.ic v(xip.xtop.xconv.xs1.top)=0.55 v(xip.xtop.xconv.xs1.bot)=0
-.ic v(xip.xtop.xconv.xs2.top)=0.55 v(xip.xtop.xconv.xs2.bot)=0
-.ic v(xip.xtop.xconv.xs3.top)=0.55 v(xip.xtop.xconv.xs3.bot)=0
-.ic v(vout)=0.55 v(fb)=0.55
+* Settled normal mode from benches/normal_ic.inc, typed one level down as in
+* benches/modes.sp. Normal mode runs 0.56 us before SRC starts, and the post script
+* checks that VOUT has stopped moving by then.
+.ic v(vout)={nm_vout} v(fb)={nm_vout}
+.ic v(xip.xtop.xldo.ea)={nm_ea} v(xip.xtop.xldo.gp)={nm_gp} v(xip.xtop.xldo.gn)={nm_gn}
+.ic v(xip.xtop.xconv.xs0.top)={nm_vout} v(xip.xtop.xconv.xs0.bot)=0
+.ic v(xip.xtop.xconv.xs1.top)={nm_vout} v(xip.xtop.xconv.xs1.bot)=0
+.ic v(xip.xtop.xconv.xs2.top)={nm_vout} v(xip.xtop.xconv.xs2.bot)=0
+.ic v(xip.xtop.xconv.xs3.top)={nm_vout} v(xip.xtop.xconv.xs3.bot)=0
+
+* d_cosim holds every sequencer output at 0 until the reset has acted, 0.3 ns in, so the
+* operating point would see the source and sink disabled and start them with a kick to
+* VBP and EA that takes over 0.5 us to settle. SRC_EN and SNK_EN are typed at their IDLE
+* level instead, and only a 0.5 ns dip is left.
+.ic v(xip.src_en)={vdd} v(xip.snk_en)={vdd}
 
 *---- Run -----------------------------------------------------------------------
 .save v(vout) v(test_en) v(done) v(pass) v(word_7) v(word_6) v(word_5) v(word_4)

@@ -207,6 +207,8 @@ def startup(d, vin_ok=1.08, band=0.025):
 WINDOW_LO, WINDOW_HI = 0.525, 0.575
 MODES = [("src", "11"), ("snk", "11"), ("off_src", "10"), ("off", "01")]
 VERDICT_DELAY = 25e-9   # strobe rise to reading the latched verdicts
+NORMAL_PERIODS = 4      # normal-mode periods judged before SRC starts
+NORMAL_DRIFT = 0.5e-3   # largest step between their 80 ns averages
 
 
 def settle_time(t, v, t0, t1, target=VREF, band=0.010):
@@ -254,31 +256,57 @@ def verdict(t, out, t_read, high):
     raise M.MeasureError(f"an output reads {level * 100:.0f} % of the rail at {t_read:.4g} s")
 
 
+def normal_mode(t, v, t_entry, periods=NORMAL_PERIODS, drift=NORMAL_DRIFT):
+    """Average of v over the last `periods` converter periods before t_entry and the largest
+    step between their 80 ns averages. Refused when a step reaches `drift`: normal mode was
+    still moving when SRC started, so the entry is not the one the counts are taken from."""
+    t0 = t_entry - periods * PERIOD
+    if t0 < t[0]:
+        raise M.MeasureError(f"only {(t_entry - t[0]) * 1e9:.0f} ns of normal mode before SRC, "
+                             f"need {periods * PERIOD * 1e9:.0f} ns")
+    avg = M.period_averages(t, v, t0, t_entry, PERIOD)
+    worst = float(np.max(np.abs(np.diff(avg))))
+    if worst >= drift:
+        raise M.MeasureError(f"normal mode not settled when SRC starts: its 80 ns averages "
+                             f"step by {worst * 1e3:.2f} mV")
+    return float(np.mean(avg)), worst
+
+
 def modes(d):
-    """Settling of SRC and SNK, the both-off ramps and their exits from the window, and the
-    verdicts latched at each state's strobe."""
-    w = M.read_wrdata(os.path.join(d, "modes.txt"), ["vout", "iload", "clk", "above_lo", "below_hi", "state"])
+    """Normal mode just before SRC, the settling of SRC and SNK, the both-off ramps and their
+    exits from the window, and the verdicts latched at each state's strobe. Every time is
+    taken from its state change."""
+    w = M.read_wrdata(os.path.join(d, "modes.txt"),
+                      ["vout", "iload", "clk", "above_lo", "below_hi", "state", "isrc", "isnk"])
     t, v = w["t"], w["vout"]
     # states start at the bench's state marker; the tester's load follows each one late
     changes = [s[0] for s in M.steps(t, w["state"], 0.5)]
-    if len(changes) != len(MODES) - 1:
-        raise M.MeasureError(f"expected {len(MODES) - 1} state changes, found {len(changes)}")
+    if len(changes) != len(MODES):
+        raise M.MeasureError(f"expected {len(MODES)} state changes from normal mode on, found {len(changes)}")
     loads = [s[0] for s in M.steps(t, w["iload"], FSTEP)]
     if len(loads) != len(changes) or any(not a <= b < a + 0.5e-6 for a, b in zip(changes, loads)):
         raise M.MeasureError("the tester's load does not follow each state change within 0.5 us")
-    starts = [float(t[0])] + changes
-    ends = changes + [float(t[-1])]
+    starts = changes
+    ends = changes[1:] + [float(t[-1])]
     edges, high = strobes(t, w["clk"])
     if len(edges) != len(MODES) or any(not a < s < b for s, a, b in zip(edges, starts, ends)):
         raise M.MeasureError(f"expected one strobe in each of the {len(MODES)} states, found {len(edges)}")
 
-    word, figures = [], []
+    vout_normal, drift = normal_mode(t, v, starts[0])
+    t0 = starts[0] - NORMAL_PERIODS * PERIOD
+    figures = [("vout_normal_v", vout_normal), ("normal_drift_mv", drift * 1e3),
+               ("isrc_normal_ma", M.average(t, w["isrc"], t0, starts[0]) * 1e3),
+               ("isnk_normal_ma", M.average(t, w["isnk"], t0, starts[0]) * 1e3)]
+
+    word = []
     for (name, _), a, b, s in zip(MODES, starts, ends, edges):
         if s + VERDICT_DELAY >= b:
             raise M.MeasureError(f"the {name} strobe comes too late to read its verdict before the state ends")
         word.append(verdict(t, w["above_lo"], s + VERDICT_DELAY, high) + verdict(t, w["below_hi"], s + VERDICT_DELAY, high))
         if name in ("src", "snk"):
             figures.append((f"settle_{name}_ns", settle_time(t, v, a, s) * 1e9))
+            if name == "src":
+                figures.append(("vout_min_src_v", float(np.min(v[(t >= a) & (t < b)]))))
             continue
         rising = name == "off_src"
         level = WINDOW_HI + 0.010 if rising else WINDOW_LO - 0.010
@@ -332,11 +360,12 @@ def logic(t, v, t_read, vdd, name):
 
 
 def testmode(d):
-    """The sequencer's own PASS and WORD after DONE, the strobes it gave, and normal mode once
-    TEST_EN falls: CONV_EN, SRC_EN and SNK_EN high, the strobe low, the result kept. VOUT is
-    averaged over two converter periods before TEST_EN falls (LDO alone) and at the end of the
-    run (converter running again). The tester then loads 1 mA for at least 1 us, and the worst
-    error of the last six 80 ns averages is the normal-mode figure."""
+    """Normal mode settled when SRC starts, the sequencer's own PASS and WORD after DONE, the
+    strobes it gave, and normal mode once TEST_EN falls: CONV_EN, SRC_EN and SNK_EN high, the
+    strobe low, the result kept. VOUT is averaged over two converter periods before TEST_EN
+    falls (LDO alone) and at the end of the run (converter running again). The tester then
+    loads 1 mA for at least 1 us, and the worst error of the last six 80 ns averages is the
+    normal-mode figure."""
     w = M.read_wrdata(os.path.join(d, "testmode.txt"), TESTMODE)
     t = w["t"]
     vdd = float(np.max(w["test_en"]))
@@ -344,6 +373,14 @@ def testmode(d):
         raise M.MeasureError(f"TEST_EN never rises (peak {vdd:.3f} V)")
     half = 0.5 * vdd
     t_test = M.first_crossing(t, w["test_en"], half, float(t[0]), rising=True)
+
+    # SRC is the first state with STATE[0] set, entered from normal mode
+    try:
+        t_src = M.first_crossing(t, w["state_0"], half, t_test, rising=True)
+    except M.MeasureError:
+        raise M.MeasureError("STATE never reads SRC after TEST_EN rises") from None
+    vout_before_src, drift_before_src = normal_mode(t, w["vout"], t_src)
+
     try:
         t_done = M.first_crossing(t, w["done"], half, t_test, rising=True)
     except M.MeasureError:
@@ -390,6 +427,8 @@ def testmode(d):
     t_judge = t_end - NORMAL_JUDGED * PERIOD
     normal_err = M.worst_error(M.period_averages(t, w["vout"], t_judge, t_end, PERIOD), VREF)
 
+    print(f"vout_before_src_v = {vout_before_src:.4f}")
+    print(f"drift_before_src_mv = {drift_before_src * 1e3:.3f}")
     print(f"pass = {result['pass']}")
     print(f"word = {word}")
     for k, name in enumerate(TEST_STATES):

@@ -274,27 +274,36 @@ def test_loops_without_files_or_with_a_garbled_one_fails(tmp_path):
 # ---- modes ----------------------------------------------------------------------
 
 def write_modes(path, word=("11", "11", "10", "01"), strobes=(1.96e-6, 4.96e-6, 8.96e-6, 10.96e-6),
-                off_src_rate=20e3, src_tail=0.03, src_offset=0.0, mid_rail=False, lag=0.1e-6):
-    """SRC settles into 10 mV after 0.1 us ln 3, SNK after 0.2 us ln 4; OFF_SRC rises at 20 mV/us
-    from 0.552 V (0.585 V after 1.65 us), OFF falls at 90 mV/us (0.515 V after 1.3 us). The state
-    marker steps at 2, 5 and 9 us and the tester's load follows `lag` later."""
+                off_src_rate=20e3, src_tail=0.03, src_tau=0.1e-6, src_offset=0.0, src_dip=0.0, mid_rail=False, lag=0.1e-6,
+                changes=(0.5e-6, 2e-6, 5e-6, 9e-6), normal_slope=0.0):
+    """Normal mode holds 0.553 V with the sink carrying 0.9 mA until SRC starts at 0.5 us. SRC
+    settles into 10 mV after src_tau ln 3 (or, with src_dip, dips once the tester's load arrives
+    and settles 0.1 us ln 3 after it), SNK after 0.2 us ln 4; OFF_SRC rises at 20 mV/us from
+    0.552 V (0.585 V after 1.65 us), OFF falls at 90 mV/us (0.515 V after 1.3 us). The state
+    marker steps at each change and the tester's load follows `lag` later."""
     t = np.arange(0, 11e-6 + 1e-13, 1e-9)
-    changes = [2e-6, 5e-6, 9e-6]
-    a, b, c = (x + lag for x in changes)
-    iload = np.interp(t, [0, a, a + 1e-9, b, b + 1e-9, c, c + 1e-9, 11e-6],
-                      [1e-3, 1e-3, -0.5e-3, -0.5e-3, -0.25e-3, -0.25e-3, 0.5e-3, 0.5e-3])
-    state = np.interp(t, [0, 2e-6, 2.0001e-6, 5e-6, 5.0001e-6, 9e-6, 9.0001e-6, 11e-6],
-                      [0, 0, 1, 1, 2, 2, 3, 3])
+    n, a, b, c = changes + (11e-6,) * (4 - len(changes))
+    la, lb, lc, ld = (x + lag for x in (n, a, b, c))
+    iload = np.interp(t, [0, la, la + 1e-9, lb, lb + 1e-9, lc, lc + 1e-9, ld, ld + 1e-9, 11e-6],
+                      [0, 0, 1e-3, 1e-3, -0.5e-3, -0.5e-3, -0.25e-3, -0.25e-3, 0.5e-3, 0.5e-3])
+    state = sum(np.clip((t - x) / 1e-10, 0, 1) for x in changes)
     v = np.empty_like(t)
-    s = t < 2e-6
-    v[s] = 0.55 + src_offset + src_tail * np.exp(-t[s] / 0.1e-6)
-    s = (t >= 2e-6) & (t < 5e-6)
-    v[s] = 0.55 - 0.04 * np.exp(-(t[s] - 2e-6) / 0.2e-6)
-    s = (t >= 5e-6) & (t < 9e-6)
-    v[s] = 0.552 + off_src_rate * (t[s] - 5e-6)
-    top = 0.552 + off_src_rate * 4e-6
-    s = t >= 9e-6
-    v[s] = top - 90e3 * (t[s] - 9e-6)
+    # each state's level starts once the marker's edge has ended, on the sample after the change
+    n1, a1, b1, c1 = (x + 1.5e-9 for x in (n, a, b, c))
+    s = t < n1
+    v[s] = 0.553 + normal_slope * (t[s] - n)
+    isnk = np.where(s, 0.9e-3, 0.0)
+    s = (t >= n1) & (t < a1)
+    v[s] = 0.55 + src_offset + src_tail * np.exp(-(t[s] - n) / src_tau)
+    if src_dip:
+        v[s] = np.where(t[s] < la, 0.553, 0.55 - src_dip * np.exp(-(t[s] - la) / 0.1e-6))
+    s = (t >= a1) & (t < b1)
+    v[s] = 0.55 - 0.04 * np.exp(-(t[s] - a) / 0.2e-6)
+    s = (t >= b1) & (t < c1)
+    v[s] = 0.552 + off_src_rate * (t[s] - b)
+    top = 0.552 + off_src_rate * (c - b)
+    s = t >= c1
+    v[s] = top - 90e3 * (t[s] - c)
     clk = np.zeros_like(t)
     above, below = np.zeros_like(t), np.zeros_like(t)
     for k, ts in enumerate(strobes):
@@ -304,8 +313,7 @@ def write_modes(path, word=("11", "11", "10", "01"), strobes=(1.96e-6, 4.96e-6, 
         below[after] = 1.2 * int(word[k][1])
     if mid_rail:
         below[t >= strobes[2] + 3e-9] = 0.6
-    save(path, t, v, iload, clk, above, below, state)
-    return changes
+    save(path, t, v, iload, clk, above, below, state, np.zeros_like(t), isnk)
 
 
 def test_modes_known_figures(tmp_path):
@@ -313,7 +321,12 @@ def test_modes_known_figures(tmp_path):
     r = post("modes", tmp_path)
     assert r.returncode == 0, r.stdout
     f = figures(r.stdout)
+    assert f["vout_normal_v"] == pytest.approx(0.553, abs=1e-4)
+    assert f["normal_drift_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert f["isnk_normal_ma"] == pytest.approx(0.9, abs=1e-4)
+    assert f["isrc_normal_ma"] == pytest.approx(0.0, abs=1e-6)
     assert f["settle_src_ns"] == pytest.approx(1e2 * math.log(3), abs=1.5)
+    assert f["vout_min_src_v"] == pytest.approx(0.55, abs=1e-4)
     assert f["settle_snk_ns"] == pytest.approx(2e2 * math.log(4), abs=1.5)
     assert f["slope_off_src_mv_per_us"] == pytest.approx(20.0, rel=1e-3)
     assert f["slope_off_mv_per_us"] == pytest.approx(-90.0, rel=1e-3)
@@ -323,6 +336,17 @@ def test_modes_known_figures(tmp_path):
     assert f["vout_min_off_v"] == pytest.approx(0.452, abs=1e-4)
     assert f["cnode_nf"] == pytest.approx(0.5e-3 / 90e3 * 1e9, rel=2e-3)
     assert "word: 11 11 10 01" in r.stdout and f["word_ok"] == 1
+
+
+def test_modes_src_settling_counts_the_tester_lag(tmp_path):
+    # VOUT stays in the band until the load arrives 100 ns after the state change, dips 30 mV
+    # and is back inside 0.1 us ln 3 later: the settling runs from the state change
+    write_modes(tmp_path / "modes.txt", src_dip=0.03)
+    r = post("modes", tmp_path)
+    assert r.returncode == 0, r.stdout
+    f = figures(r.stdout)
+    assert f["settle_src_ns"] == pytest.approx(100 + 1e2 * math.log(3), abs=1.5)
+    assert f["vout_min_src_v"] == pytest.approx(0.52, abs=1e-3)
 
 
 def test_modes_wrong_word(tmp_path):
@@ -336,11 +360,16 @@ def test_modes_wrong_word(tmp_path):
 @pytest.mark.parametrize("kwargs,says", [
     (dict(mid_rail=True), "of the rail"),                                     # a verdict read between rails
     (dict(strobes=(1.96e-6, 4.96e-6, 8.96e-6)), "one strobe in each"),       # a strobe missing
+    (dict(strobes=(0.3e-6, 4.96e-6, 8.96e-6, 10.96e-6)), "one strobe in each"),  # strobed in normal mode
     (dict(strobes=(1.96e-6, 4.96e-6, 6.5e-6, 10.96e-6)), "before the off_src strobe"),  # strobed before the exit
     (dict(off_src_rate=5e3), "before the off_src strobe"),                   # too slow to leave the window
     (dict(off_src_rate=-5e3), "wrong way"),                                  # a sink that leaks
     (dict(src_offset=0.012), "outside"),                                     # SRC settles 12 mV off
     (dict(lag=0.6e-6), "does not follow"),                                   # the tester's load far behind
+    (dict(lag=-50e-9), "does not follow"),                                   # the load ahead of the state change
+    (dict(normal_slope=10e3), "not settled when SRC starts"),                # 0.8 mV a period before SRC
+    (dict(changes=(0.2e-6, 2e-6, 5e-6, 9e-6)), "of normal mode before SRC"),  # lead-in under 4 periods
+    (dict(changes=(2e-6, 5e-6, 9e-6)), "expected 4 state changes"),          # SRC from the start, no entry
 ])
 def test_modes_refuses(tmp_path, kwargs, says):
     write_modes(tmp_path / "modes.txt", **kwargs)
@@ -350,8 +379,8 @@ def test_modes_refuses(tmp_path, kwargs, says):
 
 
 def test_modes_settling_too_close_to_the_strobe_is_refused(tmp_path):
-    # SRC inside the band only 0.9 us before its strobe, after 1.06 us of settling
-    write_modes(tmp_path / "modes.txt", src_tail=0.03 * math.exp(9.5))
+    # SRC inside the band only 0.69 us before its strobe, after 0.77 us of settling
+    write_modes(tmp_path / "modes.txt", src_tau=0.7e-6)
     r = post("modes", tmp_path)
     assert r.returncode != 0 and "inside the band for" in r.stdout, r.stdout
 
@@ -359,27 +388,35 @@ def test_modes_settling_too_close_to_the_strobe_is_refused(tmp_path):
 def test_modes_missing_and_garbled_input(tmp_path):
     r = post("modes", tmp_path)
     assert r.returncode != 0 and "cannot read" in r.stdout
-    (tmp_path / "modes.txt").write_text("0 0.55 0 1e-3 0 0 0 x 0 0\n")
+    (tmp_path / "modes.txt").write_text("0 0.55 0 1e-3 0 0 0 x 0 0 0 0 0 0 0 0\n")
     r = post("modes", tmp_path)
     assert r.returncode != 0 and "not numbers" in r.stdout
+    # a file of the bench before the pass currents were written
+    (tmp_path / "modes.txt").write_text("0 0.55 0 1e-3 0 0 0 0 0 0 0 0\n")
+    r = post("modes", tmp_path)
+    assert r.returncode != 0 and "expected 16 columns" in r.stdout
 
 
 # ---- testmode -------------------------------------------------------------------
 
 def write_testmode(path, word=0b11_11_10_01, t_done=14.4e-6, t_release=16e-6, t_end=17.3e-6,
                    restore=60e-9, strobes=(1.6e-6, 3.0e-6, 10.3e-6, 14.3e-6), done_after=1.0,
-                   snk_after=1.0, pass_level=None, load_step=1e-3, late=(0.0, 0.0)):
-    """TEST_EN high from 0.3 us to t_release; DONE, PASS and WORD set at t_done; CONV_EN low
-    from 0.36 us until `restore` after the release. Levels are fractions of 1.2 V. The load is
-    the domain's 20 uA, and `load_step` more from 0.1 us after the release. VOUT is 0.551 V after
-    the release, moved by late[0] over the last six 80 ns periods but three and by late[1]
-    over the last three."""
+                   snk_after=1.0, pass_level=None, load_step=1e-3, late=(0.0, 0.0), t_src=0.36e-6,
+                   entry_slope=0.0, states=True):
+    """TEST_EN high from 0.3 us to t_release; SRC entered at t_src (STATE 001, then SNK 011 at
+    1.7 us, OFF_SRC 111 at 3.1 us, OFF 110 at 10.3 us and END 100 at t_done); DONE, PASS and
+    WORD set at t_done; CONV_EN low from t_src until `restore` after the release. Levels are
+    fractions of 1.2 V. The load is the domain's 20 uA, and `load_step` more from 0.1 us after
+    the release. VOUT is 0.55 V in normal mode, moving at entry_slope up to t_src, and 0.551 V
+    after the release, moved by late[0] over the last six 80 ns periods but three and by
+    late[1] over the last three."""
     t = np.arange(0, t_end + 1e-13, 1e-9)
     vdd = 1.2
     test = (t >= 0.3e-6) & (t < t_release)
     after = t >= t_done
     released = t >= t_release
     vout = np.where(after & ~released, 0.53, np.where(released, 0.551, 0.55))
+    vout = vout + np.where(t < t_src, entry_slope * (t - t_src), 0.0)
     vout = vout + np.where((t >= t_end - 6 * 80e-9) & (t < t_end - 3 * 80e-9), late[0], 0.0)
     vout = vout + np.where(t >= t_end - 3 * 80e-9, late[1], 0.0)
     iload = 20e-6 + np.where(t >= t_release + 0.1e-6, load_step, 0.0)
@@ -388,13 +425,18 @@ def write_testmode(path, word=0b11_11_10_01, t_done=14.4e-6, t_release=16e-6, t_
     cols["pass"] = vdd * after * (pass_level if pass_level is not None else float(word == 0b11111001))
     for k in range(7, -1, -1):
         cols[f"word_{k}"] = vdd * after * ((word >> k) & 1)
-    cols["conv_en"] = vdd * ((t < 0.36e-6) | (t >= t_release + restore))
+    cols["conv_en"] = vdd * ((t < t_src) | (t >= t_release + restore))
     cols["src_en"] = vdd * ((t < 1.7e-6) | after)
-    cols["snk_en"] = vdd * (((t < 0.36e-6) | ((t >= 1.7e-6) & (t < 3.1e-6)) | after)
+    cols["snk_en"] = vdd * (((t < t_src) | ((t >= 1.7e-6) & (t < 3.1e-6)) | after)
                             * np.where(released, snk_after, 1.0))
     cols["clk_cmp"] = vdd * np.any([(t >= s) & (t < s + 20e-9) for s in strobes], axis=0)
-    for k in range(3):
-        cols[f"state_{k}"] = np.zeros_like(t)
+    idle = (t < t_src) | (t >= t_release + restore)
+    cols["state_0"] = vdd * (~idle & (t < 10.3e-6))
+    cols["state_1"] = vdd * (~idle & (t >= 1.7e-6) & (t < t_done))
+    cols["state_2"] = vdd * (~idle & (t >= 3.1e-6))
+    if not states:
+        for k in range(3):
+            cols[f"state_{k}"] = np.zeros_like(t)
     names = ["vout", "test_en", "done", "pass"] + [f"word_{k}" for k in range(7, -1, -1)] + \
             ["conv_en", "src_en", "snk_en", "clk_cmp", "state_2", "state_1", "state_0", "iload"]
     save(path, t, *[cols[n] for n in names])
@@ -405,6 +447,8 @@ def test_testmode_good_part(tmp_path):
     r = post("testmode", tmp_path)
     assert r.returncode == 0, r.stdout
     f = figures(r.stdout)
+    assert f["vout_before_src_v"] == pytest.approx(0.55, abs=1e-5)
+    assert f["drift_before_src_mv"] == pytest.approx(0.0, abs=1e-6)
     assert f["pass"] == 1 and f["word"] == 249
     assert (f["word_src"], f["word_snk"], f["word_off_src"], f["word_off"]) == (3, 3, 2, 1)
     assert f["done_us"] == pytest.approx(14.1, abs=2e-3)
@@ -462,6 +506,10 @@ def test_testmode_normal_mode_and_result_after_release(tmp_path):
     (dict(t_end=16.9e-6), "less than 1000 ns"),                   # the load held 0.8 us
     (dict(load_step=0.5e-3), "one 1 mA load step"),               # the wrong load after release
     (dict(load_step=0.0), "one 1 mA load step"),                  # no load after release
+    (dict(entry_slope=-10e3), "not settled when SRC starts"),     # 0.8 mV a period down into SRC
+    (dict(entry_slope=10e3), "not settled when SRC starts"),      # ...and up
+    (dict(t_src=0.31e-6), "of normal mode before SRC"),           # SRC 10 ns after TEST_EN
+    (dict(states=False), "never reads SRC"),                      # STATE not written
 ])
 def test_testmode_refuses(tmp_path, kwargs, says):
     write_testmode(tmp_path / "testmode.txt", **kwargs)

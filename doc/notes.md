@@ -274,3 +274,32 @@ signoff/cumreg.toml BENCH --corner C`, or a scratch deck where named).
     crossover, so pm_sink gets no value, and signoff's fault check counts only a row that goes from met to
     missed. Fix: the fault names vout_error_mismatch, whose sink-only point then reads +901 to +981 mV
     (ldo_dc at the three corners, 20 samples each, on a patched copy).
+
+## Test-mode entry from normal mode
+
+69. **SRC's 48 cycles fell short once SRC was entered from normal mode** (modes with the new entry,
+    three corners: "inside the band for 284 ns only, after 636 ns of settling" at tt, 209 ns after 711 ns
+    at ff_hot). Cause: the bench used to start in SRC with VOUT typed at 0.55 V and the 1 mA already on,
+    so EA started from the operating point inside the dead zone (0.47 V at tt), and its 245, 428 and
+    200 ns were a recovery from that start. The real entry starts with the sink carrying the converter's
+    surplus and EA at the sink's level (0.39 V at tt, 0.35 V at ff_hot), and the load arrives 100 ns
+    later, so EA crosses the whole dead zone while VOUT falls at about 110 mV/us. Fix: SRC waits 76
+    cycles, twice 711 ns plus the strobe's lead with two cycles to spare.
+70. **Per-corner .param lines inside .if blocks all took the last block's values** (scratch deck,
+    ngspice 45). .ic lines in the same blocks were chosen correctly. Cause: not found. Fix:
+    benches/normal_ic.inc chooses each level with a conditional expression on vdd.
+71. **Flying capacitors typed at their running level slowed the normal-mode start** (scratch run, tt,
+    1.2 us from the typed state, plates at 0.599 V). The cells start parked across VOUT, so the extra
+    48 mV of each capacitor went into VOUT at once (+0.7 mV in the first period), and VOUT and the
+    compensation node were still 0.05 and 0.5 mV off at 0.4 us. Fix: the top plates are typed at the
+    settled VOUT and the bottom plates at 0, as the counter's reset leaves them. VOUT was then within
+    0.01 mV of its settled level from 0.16 us on.
+72. **The testmode bench's normal mode still moved when SRC started** (first tt run with the typed
+    state: 80 ns averages stepping by 0.49 mV before SRC; scratch runs of the first 0.6 us gave 0.91 mV
+    at ss_cold and 0.55 mV at ff_hot). Cause: d_cosim starts every sequencer output at 0, so the
+    operating point is taken with SRC_EN and SNK_EN low, GN and the sink stage's supply node pulled off
+    and VBP 20 mV low. When the reset's outputs arrive 0.3 ns in, the sink restarts from GN = 0.07 V,
+    the stage's supply node kicks VBP through the current source's gate, and EA, moved by 24 mV,
+    recovers through the compensation over 0.5 us. Fix: the deck types cr_ip's SRC_EN and SNK_EN nets
+    at their IDLE level, so the operating point holds the LDO enabled. At ss_cold the averages then
+    stepped by 0.003 mV.

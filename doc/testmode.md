@@ -2,10 +2,11 @@
 
 ## 1 Sequence
 
-The production test stops the converter and steps the LDO through four states. In each state the tester
-applies its load, the sequencer waits a fixed count, strobes CLK_CMP once and latches ABOVE_LO (FB above
-VWIN_LO) and BELOW_HI (FB below VWIN_HI) into WORD. The tester drives the windows to 0.525 and 0.575 V. The
-states, the tester's load and a good part's verdicts are given in the table below.
+The production test stops the converter and steps the LDO through four states. It is entered from normal
+mode: the clock edge that enters SRC stops the converter and turns the sink off together. In each state the
+tester applies its load, the sequencer waits a fixed count, strobes CLK_CMP once and latches ABOVE_LO (FB
+above VWIN_LO) and BELOW_HI (FB below VWIN_HI) into WORD. The tester drives the windows to 0.525 and
+0.575 V. The states, the tester's load and a good part's verdicts are given in the table below.
 
 | state | SRC_EN | SNK_EN | tester on VOUT | ABOVE_LO, BELOW_HI | what it proves |
 |---|---|---|---|---|---|
@@ -28,39 +29,63 @@ bench's regulator model, and the counts below are set with them.
 
 ## 2 Timing
 
-The modes bench (benches/modes.sp) runs the sequence on cr_top with the converter stopped, the enables
-stepped by bench sources, the tester's load 100 ns behind each state change, the domain's 20 µA throughout
-and CLK_CMP strobed 40 ns before each state ends. Its dwells are the sequencer's counts, so each state
-starts where the one before left VOUT. The figures in the table below come from `signoff sim
-signoff/cumreg.toml modes --corner tt,ss_cold,ff_hot` (extracted LDO core, other blocks schematic). Each
-time is taken from the state change, not from the tester's load.
+The modes bench (benches/modes.sp) runs the sequence on cr_top as the sequencer enters it. It starts in
+normal mode (converter running, every enable on, the domain's 20 µA) from the settled node levels of each
+corner, typed as initial conditions (benches/normal_ic.inc), and runs for 0.4 µs. SRC then begins on a
+clock edge: CONV_EN and SNK_EN fall together, and the tester's 1 mA follows 100 ns later. SNK, OFF_SRC and
+OFF follow with dwells equal to the counts below, the tester's load 100 ns behind each state change, the
+domain's 20 µA throughout and CLK_CMP strobed 40 ns before each state ends. Each state therefore starts
+where the one before left VOUT, and each time is taken from the state change, not from the tester's load.
+The post script refuses the run if the 80 ns averages of VOUT over the last four periods of normal mode
+step by 0.5 mV or more, so SRC is always entered from a settled normal mode.
+
+The figures in the table below come from `signoff sim signoff/cumreg.toml modes --corner
+tt,ss_cold,ff_hot` with the counts below (extracted LDO core, every other block its schematic).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| SRC settling to 0.55 V ± 10 mV | 245 ns | 428 ns | 200 ns |
-| SNK settling to 0.55 V ± 10 mV | 936 ns | 1036 ns | 946 ns |
+| VOUT in normal mode | 0.5511 V | 0.5492 V | 0.5523 V |
+| sink current in normal mode | 0.93 mA | 0 | 1.90 mA |
+| source current in normal mode | 0 | 0.18 mA | 0 |
+| largest step of the 80 ns averages before SRC | 0.016 mV | 0.005 mV | 0.060 mV |
+| SRC settling to 0.55 V ± 10 mV | 636 ns | 0 ns | 711 ns |
+| VOUT minimum in SRC | 0.533 V | 0.542 V | 0.530 V |
+| SNK settling to 0.55 V ± 10 mV | 932 ns | 1030 ns | 946 ns |
 | OFF_SRC slope | +24.9 mV/µs | +26.2 mV/µs | +22.9 mV/µs |
-| OFF_SRC exit above 0.585 V | 1234 ns | 1163 ns | 1330 ns |
+| OFF_SRC exit above 0.585 V | 1234 ns | 1162 ns | 1330 ns |
 | OFF slope | −57.8 mV/µs | −60.1 mV/µs | −57.0 mV/µs |
 | OFF exit below 0.515 V | 1991 ns | 1977 ns | 1917 ns |
 | C_node from the OFF slope | 9.00 nF | 8.65 nF | 9.12 nF |
 | latched verdicts | 11 11 10 01 | 11 11 10 01 | 11 11 10 01 |
 
+SRC is the state that its entry sets. At tt and ff_hot the sink carries the converter's surplus in normal
+mode, with EA at the sink's level (0.39 and 0.35 V). On entry the sink turns off and the flying capacitors
+park across VOUT charged near VIN/2, so VOUT rises by 4 mV at tt and 8 mV at ff_hot. The tester's 1 mA then
+pulls VOUT down at about 110 mV/µs while EA crosses the whole dead zone. The source takes current 173 ns
+(tt) and 244 ns (ff_hot) after the load arrives, VOUT bottoms at 0.533 and 0.530 V, and the loop brings it
+back into the band through its R_z·C_c zero. At ss_cold the source already carries the converter's
+back-flow in normal mode, so it takes the tester's load within 24 ns and VOUT stays inside the band.
+
 Each count is twice the worst figure of its state over the three corners, plus the strobe's lead of two
-cycles, in 20 ns periods and rounded up, as the table below shows.
+cycles, in 20 ns periods, rounded up with a cycle or two to spare, as the table below shows.
 
 | state | worst figure | 2 × worst + 40 ns | count | dwell |
 |---|---|---|---|---|
-| SRC | 428 ns settling (ss_cold) | 896 ns | 48 | 0.96 µs |
-| SNK | 1036 ns settling (ss_cold) | 2112 ns | 110 | 2.20 µs |
+| SRC | 711 ns settling (ff_hot) | 1462 ns | 76 | 1.52 µs |
+| SNK | 1030 ns settling (ss_cold) | 2100 ns | 110 | 2.20 µs |
 | OFF_SRC | 1330 ns exit (ff_hot) | 2700 ns | 136 | 2.72 µs |
 | OFF | 1991 ns exit (tt) | 4022 ns | 205 | 4.10 µs |
 
-The sequence takes 499 cycles (9.98 µs), against 708 cycles before the OFF_SRC current was raised from 0.1
-to 0.25 mA. The modes bench's post script refuses SRC or SNK when VOUT stays settled for less time before
-the strobe than it took to settle, so the bench checks the 2x margin of those two counts at every corner.
-SNK's settling grew from 0.69 to 1.04 µs once the tester's lag was counted: for 100 ns after SRC ends the
-tester still sinks 1 mA with the source off.
+The sequence takes 527 cycles (10.54 µs). SRC's count rose from 48 to 76 when the bench began to enter
+SRC from normal mode. Before, it started in SRC with VOUT typed at 0.55 V and the 1 mA already on, and its
+245, 428 and 200 ns were a recovery from that start rather than the entry. The other figures moved by at
+most 6 ns, and their counts stand. The post script refuses SRC or SNK when VOUT stays settled for less time
+before the strobe than it took to settle, so the bench checks the 2x margin of those two counts at every
+corner. SNK's settling includes the tester's lag: for 100 ns after SRC ends the tester still sinks 1 mA
+with the source off.
+
+The regulator model of the sequencer bench (tb/cr_regulator_model.sv) takes the worst figure of each state
+from this table as its settling time: SRC 711 ns, SNK 1030 ns, OFF_SRC 1330 ns and OFF 1991 ns.
 
 ## 3 Both-off dwells
 
@@ -207,34 +232,46 @@ from VIN and VSS. EN0 to EN3 are tied high inside cr_ip. Its pins are listed in 
 
 The testmode bench (benches/testmode.sp) runs the production test on cr_ip as the tester sees it. The
 sequencer runs there as its RTL, compiled by Icarus (`make seq_vvp`) and co-simulated in ngspice (d_cosim).
-Its inputs switch at mid-rail, and its outputs change 150 ps after their cause with 100 ps edges. RST_N is
-released at 40 ns, and TEST_EN rises at 0.2 µs with the converter running from its initial state. The
-tester decodes STATE into the loads of section 1 with 1 ns edges and applies each 100 ns after STATE
-changes, the longest lag that section 1 allows, and a further 20 µA stands for the quiet always-on domain
-throughout. TEST_EN falls at 11.1 µs, 0.54 µs into END, and 100 ns later the tester loads the restored
+Its inputs switch at mid-rail, and its outputs change 150 ps after their cause with 100 ps edges. The run
+starts in normal mode from the settled levels of section 2, typed one level down. d_cosim starts every
+sequencer output at 0 until the reset has acted, so SRC_EN and SNK_EN are typed at their IDLE level too, and
+the operating point holds the LDO enabled. RST_N is released at 40 ns, TEST_EN rises at 0.2 µs and SRC
+begins at 0.56 µs. The post script refuses the run if the 80 ns averages of VOUT over the last four periods
+before SRC step by 0.5 mV or more. The tester decodes STATE into the loads of section 1 with 1 ns edges and
+applies each 100 ns after STATE changes, the longest lag that section 1 allows, and a further 20 µA stands
+for the quiet always-on domain throughout. TEST_EN falls at 11.66 µs, 0.56 µs after DONE with the counts of
+section 2 (1.12 µs with the present SRC_CYCLES of 48), and 100 ns later the tester loads the restored
 regulator with 1 mA for the last 1.2 µs of the run. The bench prints the sequencer's own PASS and WORD just
-before TEST_EN falls, and reads CONV_EN, SRC_EN, SNK_EN, CLK_CMP and the result again at the end of the
-run. The worst of the last six 80 ns averages of VOUT under the 1 mA load is the normal-mode figure (row
-testmode_normal, ±25 mV at every corner). The figures at each corner are given in the table below, from
-`signoff sim signoff/cumreg.toml testmode --corner tt,ss_cold,ff_hot` (the strobe levels from each run's
-testmode.txt). VOUT before TEST_EN falls is an average over two converter periods.
+before TEST_EN falls, and reads CONV_EN, SRC_EN, SNK_EN, CLK_CMP and the result again at the end of the run.
+The worst of the last six 80 ns averages of VOUT under the 1 mA load is the normal-mode figure (row
+testmode_normal, ±25 mV at every corner).
+
+The figures at each corner are given in the table below as two values. The first is from `signoff sim
+signoff/cumreg.toml testmode --corner tt,ss_cold,ff_hot` with the sequencer as it stands (SRC_CYCLES = 48).
+The second is from the same deck with the sequencer compiled with SRC_CYCLES = 76 (`iverilog -P`), the
+count of section 2, run by hand in ngspice. The strobe levels are taken from each run's testmode.txt, and
+VOUT before TEST_EN falls is an average over two converter periods. Both runs use the extracted LDO core
+and the schematic of every other block.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| PASS | 1 | 1 | 1 |
+| VOUT before SRC (largest step of its 80 ns averages) | 0.5511 V (0.001 mV) | 0.5492 V (0.003 mV) | 0.5523 V (0.009 mV) |
+| PASS | 1 / 1 | 1 / 1 | 1 / 1 |
 | WORD | 11 11 10 01 | 11 11 10 01 | 11 11 10 01 |
-| DONE after TEST_EN | 10.34 µs | 10.34 µs | 10.34 µs |
-| strobes on CLK_CMP | 4 | 4 | 4 |
-| CONV_EN high after TEST_EN falls | 40 ns | 40 ns | 40 ns |
-| normal mode and result kept at the end | yes | yes | yes |
-| VOUT at the four strobes | 0.544, 0.552, 0.620, 0.380 V | 0.546, 0.552, 0.624, 0.314 V | 0.544, 0.552, 0.615, 0.387 V |
-| VOUT before TEST_EN falls (LDO alone, recovering from OFF) | 0.5856 V | 0.5779 V | 0.5770 V |
-| VOUT error at 1 mA after the release (vout_normal_err_mv) | +3.36 mV | +4.06 mV | +5.16 mV |
+| DONE after TEST_EN | 10.34 / 10.90 µs | 10.34 / 10.90 µs | 10.34 / 10.90 µs |
+| strobes on CLK_CMP | 4 / 4 | 4 / 4 | 4 / 4 |
+| CONV_EN high after TEST_EN falls | 40 / 40 ns | 40 / 40 ns | 40 / 40 ns |
+| normal mode and result kept at the end | yes / yes | yes / yes | yes / yes |
+| VOUT minimum in SRC | 0.533 V | 0.542 V | 0.530 V |
+| VOUT at the SRC strobe | 0.544 / 0.547 V | 0.547 / 0.548 V | 0.544 / 0.547 V |
+| VOUT at the SNK, OFF_SRC and OFF strobes | 0.552, 0.620, 0.380 V | 0.552, 0.624, 0.314 V | 0.552, 0.615, 0.387 V |
+| VOUT before TEST_EN falls (LDO alone, recovering from OFF) | 0.5634 / 0.5856 V | 0.5818 / 0.5779 V | 0.5594 / 0.5770 V |
+| VOUT error at 1 mA after the release (vout_normal_err_mv) | −1.85 / +3.36 mV | −3.14 / +4.06 mV | +2.75 / +5.16 mV |
 
-In END the LDO brings VOUT back from the OFF level with an overshoot to at most 0.591 V (ss_cold), and
-TEST_EN falls before it has settled. The converter, back from the third clock edge, and the LDO then hold
-VOUT within ±25 mV under the tester's 1 mA, as the last row shows. Any XSPICE device lowers
-ngspice's trtol from 7 to 1, so the deck sets xtrtol back to 7.
+In END the LDO brings VOUT back from the OFF level with an overshoot to at most 0.593 V (ss_cold, 0.591 V
+with SRC_CYCLES = 76), and TEST_EN falls before it has settled. The converter, back from the third clock
+edge, and the LDO then hold VOUT within ±25 mV under the tester's 1 mA, as the last row shows. Any XSPICE
+device lowers ngspice's trtol from 7 to 1, so the deck sets xtrtol back to 7.
 
 The iq bench (benches/iq.sp) runs cr_ip with the sequencer's kit-cell netlist (`make seq_netlist`) as
 transistors. In IDLE the sequencer holds CONV_EN high and the converter runs, so the iq state (no load,
