@@ -5,7 +5,7 @@
 
 module cr_testseq #(
     parameter int QUALIFY_CYCLES = 17,
-    parameter int SRC_CYCLES     = 48,
+    parameter int SRC_CYCLES     = 76,
     parameter int SNK_CYCLES     = 110,
     parameter int OFF_SRC_CYCLES = 136,
     parameter int OFF_CYCLES     = 205

@@ -4,10 +4,10 @@
 `timescale 1ns/1ps
 
 module cr_regulator_model #(
-    parameter real SRC_SETTLE_NS     = 428.0,
-    parameter real SNK_SETTLE_NS     = 1036.0,
+    parameter real SRC_SETTLE_NS     = 711.0,
+    parameter real SNK_SETTLE_NS     = 1030.0,
     parameter real OFF_SRC_SETTLE_NS = 1330.0,
-    parameter real OFF_SETTLE_NS     = 2025.0,
+    parameter real OFF_SETTLE_NS     = 1991.0,
     parameter real DECIDE_NS         = 3.0
 ) (
     input  int         part,

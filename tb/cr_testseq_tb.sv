@@ -184,7 +184,7 @@ module cr_testseq_tb;
             HI_STUCK_0:  return 8'b10_10_10_00;
             HI_STUCK_1:  return 8'b11_11_11_01;
             LEAKY_SINK:  return 8'b11_11_01_01;
-            DEAD_SOURCE: return 8'b01_11_10_01;
+            DEAD_SOURCE: return 8'b01_01_11_01;
             DEAD_SINK:   return 8'b11_10_10_01;
             default:     return GOOD_WORD;
         endcase

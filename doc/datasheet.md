@@ -263,7 +263,7 @@ capacitors.
 | BELOW_HI stuck at 0 | 10 10 10 00 | 0 |
 | BELOW_HI stuck at 1 | 11 11 11 01 | 0 |
 | sink leaking 0.4 mA while off | 11 11 01 01 | 0 |
-| dead source | 01 11 10 01 | 0 |
+| dead source | 01 01 11 01 | 0 |
 | dead sink | 11 10 10 01 | 0 |
 
 ## 7 Model

@@ -316,3 +316,8 @@ signoff/cumreg.toml BENCH --corner C`, or a scratch deck where named).
     recovers through the compensation over 0.5 us. Fix: the deck types cr_ip's SRC_EN and SNK_EN nets
     at their IDLE level, so the operating point holds the LDO enabled. At ss_cold the averages then
     stepped by 0.003 mV.
+75. **The sequencer bench failed its dead-source part once SRC waited 76 cycles** (seq_bench: word
+    01 01 11 01 against the listed 01 11 10 01, and done_order on the same part). Cause: in the model
+    the dead source lets VOUT fall for 1.52 µs instead of 0.96 µs, so the tester's 0.5 mA no longer lifts
+    it back into the window before the SNK strobe, and OFF_SRC then ends inside the window. Fix: the
+    bench and the documents list 01 01 11 01 again (note 67's word); PASS stays 0.

@@ -198,7 +198,7 @@ WORD each must give.
 | BELOW_HI stuck at 0 | 10 10 10 00 | 0 |
 | BELOW_HI stuck at 1 | 11 11 11 01 | 0 |
 | sink leaking 0.4 mA while off | 11 11 01 01 | 0 |
-| dead source | 01 11 10 01 | 0 |
+| dead source | 01 01 11 01 | 0 |
 | dead sink | 11 10 10 01 | 0 |
 
 Each test checks the start, every state's enables and exact cycle count, a single one-cycle strobe in the
