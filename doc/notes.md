@@ -274,3 +274,21 @@ signoff/cumreg.toml BENCH --corner C`, or a scratch deck where named).
     crossover, so pm_sink gets no value, and signoff's fault check counts only a row that goes from met to
     missed. Fix: the fault names vout_error_mismatch, whose sink-only point then reads +901 to +981 mV
     (ldo_dc at the three corners, 20 samples each, on a patched copy).
+
+## Integration method and solver
+
+69. **The trapezoidal method failed the convergence comparison on the pass devices' overlap**
+    (load, method=trap against gear with halved step ceilings: 2.337 against 1.928 uA at tt, 3.764
+    against 3.367 uA at ff_hot, where gear as landed is within 0.01 uA). Cause: a difference of method,
+    not of step. Trap read the same overlap with its own ceilings halved (2.336 and 3.764 uA), and its
+    efficiency sits 0.12-0.22 points below the halved-ceiling gear figure, while gear's efficiency
+    falls with each halving towards a limit still about 0.1 point above trap's. Fix: gear kept, with
+    KLU as the solver (doc/runs.md 5.1).
+70. **KLU printed 'Warning: singular matrix' in the operating point** (check node xtop.xconv.xj.f0q,
+    xtop.xconv.p1_0, a PSP noise node or the sequencer's clock nets; load at tt and ff_hot, modes at
+    ff_hot, and at tt the model's node run, iq, testmode, loop_snk and samples of cmp_offset, ldo_dc and
+    both loop sweeps). Cause: KLU reports a singular matrix in the first Newton iterations of the
+    operating point or in its first gmin or source steps, where Sparse takes the same path without a
+    message. The stepping then converges to the same state: the figures of every bench compared equal
+    Sparse's to their printed digits, and the model's agree to five. Fix: none needed. The warning does
+    not mark a failed run.

@@ -166,3 +166,89 @@ note 22). Skipping gmin stepping in every bench halved the loop sweeps at tt but
 runs at ss_cold (note 64). Typed steady-state initial conditions for the psrr deck (VOUT and EA
 per corner) let the tone start at 3.2 µs at ss_cold and ff_hot but stopped the run at tt with the time step
 too small (note 61).
+
+### 5.1 Integration method and solver
+
+Five settings of the transient analysis were compared at the three corners, on the benches whose figures
+rest on switching edges and averages: load, eff (at 1.2 V at every corner, as its row), psrr and modes.
+The settings are listed in the table below.
+
+| setting | method | solver | step and ceiling |
+|---|---|---|---|
+| A, as landed | gear | Sparse 1.3 | the decks' own |
+| B, reference | gear | Sparse 1.3 | every `tran` step and ceiling halved |
+| C | trap | KLU | the decks' own |
+| D | gear | KLU | the decks' own |
+| E | trap | Sparse 1.3 | the decks' own |
+
+Each run was `signoff sim CONFIG BENCH --corner C -j 1` (eff with `--at vdd=1.2`), four side by side on
+four cores, with folders build/cmp/SETTING_BENCH_CORNER. CONFIG was a scratch copy of
+signoff/cumreg.toml that differed only in its [spice] options and, for B, in scratch copies of the four
+decks with the halved steps. Every deck copy added `rusage all` after its `tran` and was otherwise
+unchanged. No run stopped with 'timestep too small' or another error, and KLU printed a singular-matrix
+warning in some operating points (note 70). The figures are given in the table below, each cell as tt /
+ss_cold / ff_hot. VOUT at each strobe was read from the run's modes.txt at the strobe's rising edge. At
+ff_hot the load bench prints no t_cross_ns under any setting, because the converter carries the step and
+the source device never takes 0.1 mA more.
+
+| bench | figure | B reference | A landed | C trap, KLU | D gear, KLU | E trap, Sparse |
+|---|---|---|---|---|---|---|
+| load | vout_err_mv | −2.346 / −3.803 / 2.746 | −2.343 / −3.803 / 2.753 | −2.347 / −3.803 / 2.743 | −2.343 / −3.803 / 2.753 | −2.347 / −3.803 / 2.743 |
+| load | undershoot_mv | 13.423 / 5.938 / 5.363 | 13.422 / 5.937 / 5.367 | 13.417 / 5.934 / 5.343 | 13.422 / 5.937 / 5.367 | 13.417 / 5.934 / 5.343 |
+| load | ripple_mv | 3.428 / 2.780 / 3.788 | 3.432 / 2.779 / 3.805 | 3.415 / 2.779 / 3.768 | 3.432 / 2.779 / 3.805 | 3.415 / 2.779 / 3.768 |
+| load | t_cross_ns | 225.13 / 19.20 / none | 225.14 / 19.21 / none | 225.10 / 19.23 / none | 225.14 / 19.21 / none | 225.10 / 19.23 / none |
+| load | overlap_ua | 1.928 / 0.897 / 3.367 | 1.919 / 0.897 / 3.368 | 2.337 / 1.035 / 3.764 | 1.919 / 0.897 / 3.368 | 2.337 / 1.035 / 3.764 |
+| eff | eff_pct | 65.375 / 66.921 / 57.471 | 65.563 / 66.985 / 57.737 | 65.179 / 66.803 / 57.249 | 65.563 / 66.985 / 57.737 | 65.179 / 66.803 / 57.249 |
+| psrr | psrr_db | 15.641 / 26.639 / 32.586 | 15.641 / 26.638 / 32.577 | 15.645 / 26.648 / 32.588 | 15.641 / 26.638 / 32.577 | 15.645 / 26.648 / 32.588 |
+| modes | settle_src_ns | 244.4 / 428.2 / 199.2 | 244.7 / 428.4 / 200.0 | 244.0 / 428.6 / 200.0 | 244.7 / 428.4 / 200.0 | 244.0 / 428.6 / 200.0 |
+| modes | settle_snk_ns | 935.0 / 1036.0 / 947.2 | 936.0 / 1036.0 / 946.4 | 935.4 / 1037.0 / 948.1 | 936.0 / 1036.0 / 946.4 | 935.4 / 1037.0 / 948.1 |
+| modes | slope_off_src_mv_per_us | 24.88 / 26.20 / 22.88 | 24.88 / 26.20 / 22.88 | 24.88 / 26.20 / 22.88 | 24.88 / 26.20 / 22.88 | 24.88 / 26.20 / 22.88 |
+| modes | slope_off_mv_per_us | −57.80 / −60.09 / −57.00 | −57.80 / −60.09 / −57.00 | −57.80 / −60.09 / −57.00 | −57.80 / −60.09 / −57.00 | −57.80 / −60.09 / −57.00 |
+| modes | VOUT at the SRC strobe (mV) | 546.70 / 545.09 / 547.24 | 546.70 / 545.09 / 547.24 | 546.70 / 545.09 / 547.24 | 546.70 / 545.09 / 547.24 | 546.70 / 545.09 / 547.24 |
+| modes | VOUT at the SNK strobe (mV) | 551.51 / 551.59 / 551.86 | 551.51 / 551.59 / 551.86 | 551.51 / 551.59 / 551.86 | 551.51 / 551.59 / 551.86 | 551.51 / 551.59 / 551.86 |
+| modes | VOUT at the OFF_SRC strobe (mV) | 620.41 / 623.84 / 615.31 | 620.41 / 623.84 / 615.31 | 620.41 / 623.84 / 615.31 | 620.41 / 623.84 / 615.31 | 620.41 / 623.84 / 615.31 |
+| modes | VOUT at the OFF strobe (mV) | 379.76 / 313.97 / 386.72 | 379.77 / 313.98 / 386.72 | 379.75 / 313.89 / 386.72 | 379.77 / 313.98 / 386.72 | 379.75 / 313.89 / 386.72 |
+| modes | word | 11 11 10 01 | 11 11 10 01 | 11 11 10 01 | 11 11 10 01 | 11 11 10 01 |
+
+A candidate is accepted where, for every figure at every corner, its distance from B is no larger than
+A's distance from B, or than a tolerance where A is within noise: 0.05 mV for the load figures in mV,
+0.5 ns for t_cross_ns, 0.2 µA for overlap_ua, 0.2 points for eff_pct, 0.05 dB for psrr_db, 10 ns (half a
+clock period) for the settling times, 1 % for the slopes, 0.5 mV for VOUT at a strobe, and the word
+exactly. The cost of each run is given in the table below as the CPU time of its `signoff sim` call, in
+seconds at tt / ss_cold / ff_hot, with the time points of the twelve runs (ngspice's `rusage`) and the
+verdict. Runs at one setting scatter by about 10 % from the machine's load alone (D's modes: 80 to 98 s).
+
+| setting | load | eff | psrr | modes | 12 runs | time points (rejected) | verdict |
+|---|---|---|---|---|---|---|---|
+| B | 267 / 278 / 280 | 134 / 135 / 142 | 316 / 324 / 320 | 121 / 113 / 112 | 2542 s | 403,088 (55,552) | reference |
+| A | 250 / 274 / 265 | 121 / 129 / 134 | 295 / 311 / 294 | 106 / 96 / 97 | 2374 s | 354,644 (56,243) | accepted |
+| C | 176 / 200 / 182 | 85 / 86 / 102 | 215 / 223 / 208 | 108 / 107 / 83 | 1775 s | 260,826 (28,054) | not accepted: overlap_ua 0.41 µA from B at tt, 0.40 µA at ff_hot |
+| D | 239 / 256 / 254 | 115 / 121 / 129 | 276 / 295 / 299 | 95 / 98 / 80 | 2256 s | 354,637 (56,238) | accepted: every figure equal to A's |
+| E | 198 / 194 / 185 | 93 / 102 / 98 | 230 / 225 / 238 | 115 / 113 / 89 | 1880 s | 260,826 (28,054) | not accepted, as C |
+
+D, gear with KLU, is the cheapest accepted setting and is set in signoff/cumreg.toml. It steps through the
+time points of A, and its figures equal A's to every printed digit. Its matrix factor and solve take 37 %
+less time than Sparse's, and the twelve runs 5 % less CPU time. The trapezoidal method takes 26 % fewer
+time points and saves 25 %, but its answer differs from gear's, not merely its accuracy. With its own
+steps and ceilings halved (trap and KLU, load and eff at the three corners, folders build/cmp/F_*) it read
+the same overlap (2.336 / 1.035 / 3.764 µA) and efficiency (65.177 / 66.805 / 57.243 %). Gear's efficiency
+falls with each halving of its ceiling (65.319 / 66.900 / 57.387 % at a quarter of it, build/cmp/Q_eff_*),
+towards a limit that, extrapolated from the three ceilings, lies 0.09-0.12 points above trap's. Neither
+figure is near a limit, but the trap figures are not the converged gear figures on which the rows were
+signed off (note 69). Note that eff itself moves 0.06-0.27 points with gear's halved ceiling, as the 1, 2
+and 4 ns runs of section 4 showed at tt.
+
+The model bench's noise run is the only .noise analysis, and KLU stops it ('Noise simulation is not (yet)
+supported'). Its deck sets `.options sparse` after signoff's header, and ngspice 45 takes the later of the
+two options: a short test deck with `.option klu` and then `.options sparse` ran .noise with Sparse, and
+the reverse order stopped with that error. With D in signoff/cumreg.toml, `signoff sim signoff/cumreg.toml
+model --corner tt --out build/sim/model_tt` ran its noise run with Sparse and every other run with KLU.
+signoff/cr_ldo_core.toml keeps method=gear with Sparse, because its core_dc bench was not compared.
+
+With D in place every other bench was run once at tt, beside the same bench under A: model, loop_src,
+loop_snk, iq, psrr_centre, testmode, step, startup, startup_run, noload, and the mismatch benches
+cmp_offset (30 samples), ldo_dc, loop_src_sweep and loop_snk_sweep (20 samples each). Every printed
+figure was equal, except six of the model's 69, which moved in their fifth or sixth digit (ripple_err_pct
+0.0456012 to 0.0456049 %). The fourteen benches took 2688 CPU-seconds against 2927 (8 % less). iq, whose
+netlist holds the kit-cell sequencer, took 19 % less. These benches were not run at ss_cold and ff_hot
+under D, and no whole sign-off run was made.
