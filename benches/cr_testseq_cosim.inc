@@ -15,7 +15,7 @@ aadc  [clk rst_n test_en above_lo below_hi]  [dclk drst dtest dabove dbelow]  se
 
 * Pin loads from the kit's Liberty (typical), since the bridges themselves load nothing.
 Cp_clk       clk       VSS  5f                      ; ICG clock pin
-Cp_rst_n     rst_n     VSS  145f                    ; RESET_B of 28 flip-flops
+Cp_rst_n     rst_n     VSS  171f                    ; RESET_B of 33 flip-flops
 Cp_test_en   test_en   VSS  4f                      ; synchroniser D and gate enable
 Cp_above_lo  above_lo  VSS  3f                      ; verdict muxes
 Cp_below_hi  below_hi  VSS  3f

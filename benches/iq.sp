@@ -14,7 +14,7 @@
 * low, both LDO devices enabled and the clock gated. The run starts there, its
 * flip-flops set by cr_testseq_end.inc (make seq_end) and the comparator latches
 * at the verdicts of a test with no tester load. The sequence itself is not run
-* because its 519 clock periods from TEST_EN to DONE would cost over an hour and a
+* because its 547 clock periods from TEST_EN to DONE would cost over an hour and a
 * half on the kit-cell netlist.
 * RST_N is high from the start, since a reset would return the sequencer to IDLE.
 .param t_stop  = 3.5u

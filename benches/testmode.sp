@@ -10,9 +10,10 @@
 
 *---- Tester timing -------------------------------------------------------------
 * SRC starts on the 19th clock edge after TEST_EN rises (17 qualifying samples and
-* two of synchronising), at 0.56 us, and DONE rises 527 dwell cycles later, at
-* 11.10 us. The tester reads the result in END, releases TEST_EN 0.56 us after DONE
-* and loads the restored regulator with 1 mA, 100 ns late, for 1.2 us.
+* two of synchronising), at 0.56 us, and DONE rises a clock after the 527 dwell
+* cycles, at 11.12 us. The tester reads the result in END, releases TEST_EN 0.54 us
+* after DONE and loads the regulator with 1 mA, 100 ns late, for 1.2 us. The
+* converter restarts once the low is qualified, 360 ns after TEST_EN falls.
 .param t_reset   = 40n      ; RST_N released
 .param t_test    = 200n     ; TEST_EN raised
 .param t_release = 11.66u   ; TEST_EN dropped
