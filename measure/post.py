@@ -100,12 +100,25 @@ def ldo_dc(d):
     print(f"vout_err_mv = {M.worst_error([w['src_mv'][0], w['snk_mv'][0]], 0.0):.4f}")
 
 
-def eff(d):
+def eff(d, power_drift=2.5e-3):
+    """Output over input power, averaged from where VOUT and the input power have both settled:
+    per-period averages of the input power moving by less than power_drift of their mean. A run
+    from a typed state holds VOUT at once while the converter's first periods still draw extra
+    charge."""
     w = M.read_wrdata(os.path.join(d, "eff.txt"), ["vout", "iload", "vin", "iin"])
     t = w["t"]
-    a, b, _ = settled_average(t, w["vout"], float(t[0]), float(t[-1]))
+    t0, t1 = float(t[0]), float(t[-1])
+    p_in_t = w["vin"] * w["iin"]
+    a_v, _, _ = settled_average(t, w["vout"], t0, t1)
+    scale = abs(M.average(t, p_in_t, t0, t1))
+    a_p = M.settled_start(t, p_in_t, t0, t1, PERIOD, drift=power_drift * scale)
+    a = max(a_v, a_p)
+    n = int((t1 - a) / PERIOD)
+    if n < 4:
+        raise M.MeasureError(f"only {n} periods with VOUT and the input power settled, need 4")
+    b = a + n * PERIOD
     p_out = M.average(t, w["vout"] * w["iload"], a, b)
-    p_in = M.average(t, w["vin"] * w["iin"], a, b)
+    p_in = M.average(t, p_in_t, a, b)
     if p_in <= 0 or p_out <= 0:
         raise M.MeasureError(f"powers must be positive: P_in {p_in:.4g} W, P_out {p_out:.4g} W")
     print(f"pout_uw = {p_out * 1e6:.3f}")

@@ -9,7 +9,7 @@ from measure import waveform as M
 from measure.runner import check_netlist, environment, ngspice
 
 PSRR_DECK = "benches/psrr.sp"
-T_ON = 4.5e-6                    # the psrr deck's tone start; post.psrr checks it
+T_ON = 2.44e-6                   # the psrr deck's tone start; post.psrr checks it
 
 
 def thevenin_deck(header, netlist, vdd):

@@ -166,6 +166,25 @@ def test_eff_known_ratio(tmp_path):
     assert post("eff", tmp_path).returncode != 0
 
 
+def test_eff_skips_the_converters_first_periods(tmp_path):
+    # VOUT steady from the start, the input current 50 % high over the first 0.3 us and decaying
+    # with 40 ns: the average starts once the power has settled, so the known 60 % is read
+    t = np.arange(0, 2e-6, 0.5e-9)
+    vout, iload, vin = np.full_like(t, 0.55), np.full_like(t, 1e-3), np.full_like(t, 1.2)
+    i_settled = 0.55e-3 / 1.2 / 0.6
+    iin = i_settled * (1 + 0.5 * np.exp(-t / 40e-9))
+    save(tmp_path / "eff.txt", t, vout, iload, vin, iin)
+    r = post("eff", tmp_path)
+    assert r.returncode == 0, r.stdout
+    assert figures(r.stdout)["eff_pct"] == pytest.approx(60.0, abs=0.05)
+    # an input power that keeps moving by 1 % a period never settles: no figure
+    save(tmp_path / "eff.txt", t, vout, iload, vin, i_settled * (1 + t / 80e-9 * 0.01))
+    assert post("eff", tmp_path).returncode != 0
+    # a garbled file fails
+    (tmp_path / "eff.txt").write_text("0 0.55 0 1e-3 x\n")
+    assert post("eff", tmp_path).returncode != 0
+
+
 def test_psrr_known_rejection_and_tone_checks(tmp_path):
     t = np.arange(0, 7.5e-6 + 1e-13, 0.5e-9)
     on = t >= 4.5e-6
