@@ -129,9 +129,12 @@ The sequencer's figures do not depend on a transistor corner and are given in th
 |---|---|---|---|
 | failed checks (seq_bench.failures) | Icarus bench, good and seven faulty parts, aborts, a second test | 0 | 0 |
 | unknown outputs after reset (seq_bench.x_outputs) | reset with the clock running, and in a test | 0 | 0 |
-| worst setup slack (flow.setup_slack_ns) | routed, slow 1.08 V 125 °C and fast 1.32 V −40 °C Liberty, 5 % derate, 50 MHz | 9.40 ns | ≥ 0 |
-| worst hold slack (flow.hold_slack_ns) | as above | 0.101 ns | ≥ 0 |
+| worst setup slack (flow.setup_slack_ns) | routed, slow 1.08 V 125 °C and fast 1.32 V −40 °C Liberty, 5 % derate, 50 MHz | 9.30 ns | ≥ 0 |
+| worst hold slack (flow.hold_slack_ns) | as above | 0.095 ns | ≥ 0 |
 | routing, antenna and electrical violations (flow.violations) | routed | 0 | 0 |
+
+The three flow rows come from `signoff sim signoff/cumreg.toml flow` on the sequencer with TEST_EN's fall
+qualified and SRC_CYCLES = 48. The flow has not yet been rerun with SRC_CYCLES = 76.
 
 The drawn core alone (`signoff run signoff/cr_ldo_core.toml`, its extracted netlist) regulates within −2.2
 to +1.5 mV at 0.5 and 1.5 mA, source-only and sink-only, at the three corners (core_dc.vout_err_mv). That
@@ -195,27 +198,39 @@ states are listed in the table below with the verdict pair {ABOVE_LO, BELOW_HI} 
 
 | state | STATE | cycles at 50 MHz | SRC_EN | SNK_EN | tester on VOUT | verdicts | what it proves |
 |---|---|---|---|---|---|---|---|
-| SRC | 001 | 48 | 1 | 0 | sinks 1 mA | 11 | the source device regulates |
+| SRC | 001 | 76 | 1 | 0 | sinks 1 mA | 11 | the source device regulates |
 | SNK | 011 | 110 | 0 | 1 | sources 0.5 mA | 11 | the sink device regulates |
 | OFF_SRC | 111 | 136 | 0 | 0 | sources 0.25 mA | 10 | nothing sinks with both off |
 | OFF | 110 | 205 | 0 | 0 | sinks 0.5 mA | 01 | nothing sources with both off |
 | END | 100 | | 1 | 1 | nothing | | the LDO holds VOUT until TEST_EN falls |
 
-CONV_EN is low from the first state to END. A good part gives WORD = 11 11 10 01 and PASS = 1, and DONE
-rises 10.34 µs after TEST_EN. The test starts only after TEST_EN has been read high on 17 clock edges in a
-row, so a pulse shorter than 16 periods changes nothing. STATE changes one bit at a time (doc/testmode.md
-section 4). When TEST_EN falls the converter, source and sink are on again from the third clock edge and
-STATE reads IDLE (000) by the fifth. WORD, DONE and PASS keep their values until the next test.
+CONV_EN is low from the first state to END. TEST_EN is qualified in both directions by one 5-bit counter.
+A test starts after 17 consecutive high samples, and SRC begins on the 19th clock edge after TEST_EN rises
+(360 to 380 ns). The four dwells take 527 cycles (10.54 µs). PASS and the last verdict pair are stored on
+the edge into END and DONE rises one clock period later, on the 547th edge after TEST_EN (10.92 to 10.94
+µs). A good part gives WORD = 11 11 10 01 and PASS = 1. DONE falls on the edge that enters SRC and PASS and
+WORD are cleared one edge later, so PASS and WORD have held for at least a period whenever DONE reads 1.
+STATE changes one bit at a time (doc/testmode.md section 4).
+
+A test state aborts, and a finished END returns to IDLE, only after 17 consecutive low samples. From the
+19th clock edge after TEST_EN falls (360 to 380 ns) the converter, source and sink are on again, and STATE
+reads IDLE (000) by the 21st. A TEST_EN pulse of fewer than 17 clock periods, high in IDLE or low during a
+test or in END, changes nothing, and a new test starts only after TEST_EN has been qualified low and then
+qualified high. WORD, DONE and PASS keep their values until the next test starts, so an aborted test
+leaves DONE low.
 
 Each count is twice the longest settling or window exit of its state over the three corners, plus the
-strobe's lead of 40 ns, rounded up in 20 ns cycles. The figures come from the modes bench (cr_top, converter
-stopped, the tester's load 100 ns behind each state change, the domain's 20 µA, dwells equal to the counts)
-and are derived in the table below.
+strobe's lead of 40 ns, rounded up to whole 20 ns cycles with one to five cycles to spare. The figures come
+from the modes bench (`signoff sim signoff/cumreg.toml modes --corner tt,ss_cold,ff_hot`, extracted LDO
+core, every other block its schematic). It runs cr_top from a settled normal mode (converter running, the
+sink carrying the converter's surplus, the domain's 20 µA), stops the converter on the edge that enters
+SRC and applies the tester's load 100 ns behind each state change, with dwells equal to the counts. The
+derivation is given in the table below.
 
 | state | worst figure over tt, ss_cold, ff_hot | 2 × worst + 40 ns | count |
 |---|---|---|---|
-| SRC | settling to ±10 mV, 428 ns (ss_cold) | 896 ns | 48 (0.96 µs) |
-| SNK | settling to ±10 mV, 1036 ns (ss_cold) | 2112 ns | 110 (2.20 µs) |
+| SRC | settling to ±10 mV, 711 ns (ff_hot) | 1462 ns | 76 (1.52 µs) |
+| SNK | settling to ±10 mV, 1030 ns (ss_cold) | 2100 ns | 110 (2.20 µs) |
 | OFF_SRC | exit above 0.585 V, 1330 ns (ff_hot) | 2700 ns | 136 (2.72 µs) |
 | OFF | exit below 0.515 V, 1991 ns (tt) | 4022 ns | 205 (4.10 µs) |
 
@@ -224,36 +239,43 @@ than 20 µA, while TEST_EN is high, and the tester must switch its load within 1
 STATE. The counts above are derived with both at those limits.
 
 The testmode bench runs the test on cr_ip with the sequencer's RTL co-simulated in ngspice (d_cosim) and
-the kit-cell buffers between it and the analog simulated as transistors. The bench's tester applies each
-load 100 ns after STATE changes and draws a further 20 µA for the quiet domain throughout. It releases
-TEST_EN 0.54 µs after DONE and loads 1 mA 100 ns later for 1.2 µs, and the worst 80 ns average of VOUT over
-the last 0.48 µs is the normal-mode figure (row testmode_normal). The results are given in the table
-below, from `signoff sim signoff/cumreg.toml testmode --corner tt,ss_cold,ff_hot` on the commit of the
-clean-clone runs in section 4.
+the kit-cell buffers between it and the analog simulated as transistors. It starts in settled normal mode,
+and the bench's tester applies each load 100 ns after STATE changes and draws a further 20 µA for the quiet
+domain throughout. It releases TEST_EN 0.54 µs after DONE and loads 1 mA 100 ns later for 1.2 µs, and the
+worst 80 ns average of VOUT over the last 0.48 µs is the normal-mode figure (row testmode_normal). The
+results are given in the table below, from `signoff sim signoff/cumreg.toml testmode --corner
+tt,ss_cold,ff_hot` on the present sequencer, with the extracted LDO core and every other block its
+schematic.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | PASS | 1 | 1 | 1 |
 | WORD | 11 11 10 01 | 11 11 10 01 | 11 11 10 01 |
-| DONE after TEST_EN | 10.34 µs | 10.34 µs | 10.34 µs |
-| VOUT at the SRC, SNK, OFF_SRC and OFF strobes | 0.544, 0.552, 0.620, 0.380 V | 0.546, 0.552, 0.624, 0.314 V | 0.544, 0.552, 0.615, 0.387 V |
+| DONE after TEST_EN | 10.92 µs | 10.92 µs | 10.92 µs |
+| VOUT at the SRC, SNK, OFF_SRC and OFF strobes | 0.547, 0.552, 0.620, 0.380 V | 0.548, 0.552, 0.624, 0.314 V | 0.547, 0.552, 0.615, 0.387 V |
 | lowest and highest VOUT while TEST_EN is high | 0.377, 0.624 V | 0.306, 0.627 V | 0.384, 0.618 V |
-| CONV_EN high after TEST_EN falls | 40 ns | 40 ns | 40 ns |
+| CONV_EN high after TEST_EN falls | 360 ns | 360 ns | 360 ns |
 | normal mode and the result kept at the end | yes | yes | yes |
-| VOUT error at 1 mA after the release (testmode.vout_normal_err_mv, project, ±25 mV) | +3.4 mV | +4.1 mV | +5.2 mV |
+| VOUT error at 1 mA after the release (testmode.vout_normal_err_mv, project, ±25 mV) | +2.67 mV | +3.12 mV | +8.08 mV |
 
-The strobe levels come from the bench's waveform (testmode.txt of each run). The OFF_SRC verdict clears
-VWIN_HI by 40 mV at ff_hot, against a 3σ comparator offset of 13.8 mV there. When TEST_EN falls 0.54 µs
-after DONE, VOUT is still coming down from the overshoot of END's recovery (at most 0.593 V, ss_cold), and
-under the 1 mA load it is back within ±25 mV well inside the 1.2 µs that the row allows.
+The strobe levels come from the bench's waveform (testmode.txt of each run). The closest verdict is SRC's,
+22 to 23 mV above VWIN_LO at the three corners, and the OFF_SRC verdict clears VWIN_HI by 40 mV at ff_hot,
+against a comparator offset σ of at most 4.6 mV (section 4). When TEST_EN falls 0.54 µs after DONE, VOUT
+has not yet settled from END's recovery, and it peaks at 0.593 V (ss_cold) before the converter restarts.
+Under the 1 mA load it is back within ±25 mV 0.11 to 0.25 µs after the fall, well inside the 1.2 µs that
+the row allows. Section 4's rows testmode.pass and testmode.vout_normal_err_mv come from the clean-clone
+run, whose sequencer had SRC_CYCLES = 48 and restored normal mode on the third clock edge after TEST_EN
+fell.
 
 The planted fault sink_enable_net and each faulty part of the sequencer's bench read a word other than the
-good one, as the table below shows. The first row is a transistor run of the earlier test timing
-(testmode at tt on a copy with the fault applied, outside CI). In CI the same fault is caught by ldo_dc's
-sink-only point, which rises about 0.9 V. The other rows come from the sequencer's Icarus bench, whose regulator model
-integrates the tester's current into 9 nF. The other planted circuit fault, cfly_tenth, is caught by the
-efficiency row instead (section 4): the test mode stops the converter, so it cannot see the flying
-capacitors.
+good one, as the table below shows. The first row is a transistor run of the earlier test timing (testmode
+at tt on a copy with the fault applied, outside CI). In CI the same fault is caught by ldo_dc's sink-only
+point, which rises about 0.9 V. The other rows come from the sequencer's Icarus bench (`make seq_bench` on
+the present sequencer, 104 checks, none failed), whose regulator model integrates the tester's current
+into 9 nF. A dead source reads 01 in SNK as well as in SRC. In the model VOUT falls for the whole 1.52 µs
+of SRC, and the tester's 0.5 mA does not lift it back into the window before the SNK strobe. The other
+planted circuit fault, cfly_tenth, is caught by the efficiency row instead (section 4): the test mode
+stops the converter, so it cannot see the flying capacitors.
 
 | part | WORD | PASS |
 |---|---|---|

@@ -47,7 +47,7 @@ tt,ss_cold,ff_hot` with the counts below (extracted LDO core, every other block 
 | VOUT in normal mode | 0.5511 V | 0.5492 V | 0.5523 V |
 | sink current in normal mode | 0.93 mA | 0 | 1.90 mA |
 | source current in normal mode | 0 | 0.18 mA | 0 |
-| largest step of the 80 ns averages before SRC | 0.016 mV | 0.005 mV | 0.060 mV |
+| largest step of the 80 ns averages before SRC | 0.016 mV | 0.005 mV | 0.059 mV |
 | SRC settling to 0.55 V ± 10 mV | 636 ns | 0 ns | 711 ns |
 | VOUT minimum in SRC | 0.533 V | 0.542 V | 0.530 V |
 | SNK settling to 0.55 V ± 10 mV | 932 ns | 1030 ns | 946 ns |
@@ -67,14 +67,14 @@ back into the band through its R_z·C_c zero. At ss_cold the source already carr
 back-flow in normal mode, so it takes the tester's load within 24 ns and VOUT stays inside the band.
 
 Each count is twice the worst figure of its state over the three corners, plus the strobe's lead of two
-cycles, in 20 ns periods, rounded up with a cycle or two to spare, as the table below shows.
+cycles, rounded up to whole 20 ns periods with one to five cycles to spare, as the table below shows.
 
-| state | worst figure | 2 × worst + 40 ns | count | dwell |
-|---|---|---|---|---|
-| SRC | 711 ns settling (ff_hot) | 1462 ns | 76 | 1.52 µs |
-| SNK | 1030 ns settling (ss_cold) | 2100 ns | 110 | 2.20 µs |
-| OFF_SRC | 1330 ns exit (ff_hot) | 2700 ns | 136 | 2.72 µs |
-| OFF | 1991 ns exit (tt) | 4022 ns | 205 | 4.10 µs |
+| state | worst figure | 2 × worst + 40 ns | cycles needed | count | dwell |
+|---|---|---|---|---|---|
+| SRC | 711 ns settling (ff_hot) | 1462 ns | 74 | 76 | 1.52 µs |
+| SNK | 1030 ns settling (ss_cold) | 2100 ns | 105 | 110 | 2.20 µs |
+| OFF_SRC | 1330 ns exit (ff_hot) | 2700 ns | 135 | 136 | 2.72 µs |
+| OFF | 1991 ns exit (tt) | 4022 ns | 202 | 205 | 4.10 µs |
 
 The sequence takes 527 cycles (10.54 µs). SRC's count rose from 48 to 76 when the bench began to enter
 SRC from normal mode. Before, it started in SRC with VOUT typed at 0.55 V and the 1 mA already on, and its
@@ -91,16 +91,16 @@ from this table as its settling time: SRC 711 ns, SNK 1030 ns, OFF_SRC 1330 ns a
 
 Nothing holds VOUT in OFF_SRC and OFF, so each dwell is bounded by its count. OFF_SRC starts from the SNK
 level and rises at about 25 mV/µs (0.25 mA sourced into 9 nF, less the domain's 20 µA and the decap's
-leakage), and OFF then falls at about 58 mV/µs. Over the counts VOUT stays within 0.31 to 0.63 V at every
-corner (modes bench), well inside 0 to 0.8 V. The recovery from those levels in END and the return to
-normal mode are shown on cr_ip in section 6.
+leakage), and OFF then falls at about 58 mV/µs. Over the counts VOUT stays within 0.306 to 0.625 V at
+every corner (modes bench of section 2), well inside 0 to 0.8 V. The recovery from those levels in END and
+the return to normal mode are shown on cr_ip in section 6.
 
 ## 4 Sequencer
 
 cr_testseq (rtl/cr_testseq.sv) runs the sequence from the 50 MHz clock. TEST_EN passes a two-flop
 synchroniser, and the state register, the dwell counter, the qualifying counter and the result registers
-all run from a clock gated by a kit ICG (sg13g2_lgcp_1). RST_N clears every flop asynchronously and puts
-every output at its IDLE value.
+all run from a clock gated by a kit ICG (sg13g2_lgcp_1). RST_N resets all 33 flip-flops asynchronously
+and puts every output at its IDLE value.
 
 The states, their codes on STATE[2:0] and the outputs in each are listed in the table below. STATE is the
 state register itself and the tester's load select.
@@ -147,17 +147,18 @@ period. END entered from OFF loads the dwell counter with 1 for its first cycle,
 tells this END from the one on the abort route.
 
 TEST_EN is qualified in both directions. Each state stands for a TEST_EN level, high in the four test
-states and in a finished END and low in IDLE and on the abort route. The qualifying counter counts the
-synchronised samples in a row that differ from that level, and any sample that agrees clears it. The
-QUALIFY_CYCLES-th such sample (the 17th) starts a test in IDLE, aborts a test state or returns a finished
-END to IDLE. A TEST_EN pulse of fewer than 17 clock periods, high in IDLE or low in any other state, is
-sampled at most 16 times and changes nothing. In IDLE DONE, PASS and WORD are kept, and in a test state or
-in END the counts, strobes, verdicts, enables and result run on as without the pulse. A new test
-therefore starts only after TEST_EN has been qualified low and then qualified high.
+states and in a finished END and low in IDLE and on the abort route. The qualifying counter
+(qualify_count, five bits) counts the synchronised samples in a row that differ from that level, and any
+sample that agrees clears it. The QUALIFY_CYCLES-th such sample (the 17th) starts a test in IDLE, aborts a
+test state or returns a finished END to IDLE. A TEST_EN pulse of fewer than 17 clock periods, high in IDLE
+or low in any other state, is sampled at most 16 times and changes nothing. In IDLE DONE, PASS and WORD
+are kept, and in a test state or in END the counts, strobes, verdicts, enables and result run on as
+without the pulse. A new test therefore starts only after TEST_EN has been qualified low and then
+qualified high.
 
 SRC is entered on the 19th clock edge after TEST_EN rises (QUALIFY_CYCLES + 2), 360 to 380 ns later at 50
 MHz. A good part's DONE follows SRC_CYCLES + SNK_CYCLES + OFF_SRC_CYCLES + OFF_CYCLES + 1 cycles after
-that, 500 cycles with the present counts, so DONE rises on the 519th edge after TEST_EN (10.36 to 10.38
+that, 528 cycles with the present counts, so DONE rises on the 547th edge after TEST_EN (10.92 to 10.94
 µs).
 
 END holds SRC_EN and SNK_EN high with the converter stopped, so the LDO holds VOUT until TEST_EN falls. A
@@ -201,6 +202,9 @@ WORD each must give.
 | dead source | 01 01 11 01 | 0 |
 | dead sink | 11 10 10 01 | 0 |
 
+A dead source reads 01 in SNK as well as in SRC. In the model VOUT then falls for the whole 1.52 µs of SRC,
+and the tester's 0.5 mA in SNK does not lift it back into the window before the SNK strobe.
+
 Each test checks the start, every state's enables and exact cycle count, a single one-cycle strobe in the
 second-last cycle, the result and the return to IDLE. SRC must come on the 19th edge, with the previous
 result kept until then, DONE cleared on entering SRC and PASS and WORD one edge later. END's first cycle
@@ -231,14 +235,17 @@ and that neither the gated clock nor any flop moves in IDLE and in END. The rese
 with RST_N low and the clock running, after its release, and after a reset in the middle of a test. The
 bench prints `failures` and `x_outputs` (unknown output bits in the reset test). The zero-delay flops of
 the bench move on one edge whatever their order in silicon, so done_order judges the order in whole clock
-periods.
+periods. On the present sequencer `make seq_bench` (`signoff sim signoff/cumreg.toml seq_bench --corner
+tt`) passes all 104 checks and prints failures = 0 and x_outputs = 0.
 
 The flow (`make flow`, flow/run.py) takes cr_testseq through the kit's OpenROAD flow scripts on an 80 x
 79 µm core. It times the routed design at the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty
 corners, one at a time, with a 5 % derate, and counts routing DRC, antenna and slew, capacitance and
 fanout violations. The verdict inputs are constrained to change at least 1 ns after a clock edge, since
 they follow the strobe through the comparators. TEST_EN and RST_N are asynchronous and carry only a
-one-period bound.
+one-period bound. The last flow run (`signoff sim signoff/cumreg.toml flow`) was made on the sequencer with
+the qualified release but SRC_CYCLES = 48. It gave a worst setup slack of 9.298 ns, a worst hold slack of
+0.095 ns and no violations, and it has not yet been repeated with SRC_CYCLES = 76.
 
 ## 6 Test on transistors
 
@@ -269,40 +276,42 @@ the operating point holds the LDO enabled. RST_N is released at 40 ns, TEST_EN r
 begins at 0.56 µs. The post script refuses the run if the 80 ns averages of VOUT over the last four periods
 before SRC step by 0.5 mV or more. The tester decodes STATE into the loads of section 1 with 1 ns edges and
 applies each 100 ns after STATE changes, the longest lag that section 1 allows, and a further 20 µA stands
-for the quiet always-on domain throughout. TEST_EN falls at 11.66 µs, 0.56 µs after DONE with the counts of
-section 2 (1.12 µs with the present SRC_CYCLES of 48), and 100 ns later the tester loads the restored
-regulator with 1 mA for the last 1.2 µs of the run. The bench prints the sequencer's own PASS and WORD just
-before TEST_EN falls, and reads CONV_EN, SRC_EN, SNK_EN, CLK_CMP and the result again at the end of the run.
-The worst of the last six 80 ns averages of VOUT under the 1 mA load is the normal-mode figure (row
-testmode_normal, ±25 mV at every corner).
+for the quiet always-on domain throughout. DONE rises at 11.12 µs and TEST_EN falls at 11.66 µs, 0.54 µs
+later. From 100 ns after the fall the tester loads VOUT with 1 mA for the last 1.2 µs of the run. The bench
+prints the sequencer's own PASS and WORD just before TEST_EN falls, and reads CONV_EN, SRC_EN, SNK_EN,
+CLK_CMP and the result again at the end of the run. The worst of the last six 80 ns averages of VOUT under
+the 1 mA load is the normal-mode figure (row testmode_normal, ±25 mV at every corner).
 
-The figures at each corner are given in the table below as two values. The first is from `signoff sim
-signoff/cumreg.toml testmode --corner tt,ss_cold,ff_hot` with the sequencer as it stands (SRC_CYCLES = 48).
-The second is from the same deck with the sequencer compiled with SRC_CYCLES = 76 (`iverilog -P`), the
-count of section 2, run by hand in ngspice. The strobe levels are taken from each run's testmode.txt, and
-VOUT before TEST_EN falls is an average over two converter periods. Both runs use the extracted LDO core
-and the schematic of every other block.
+The figures at each corner are given in the table below, from `signoff sim signoff/cumreg.toml testmode
+--corner tt,ss_cold,ff_hot` on the present sequencer (SRC_CYCLES = 76), with the extracted LDO core and the
+schematic of every other block. The strobe levels are read from each run's testmode.txt at the rising edge
+of CLK_CMP, and VOUT before TEST_EN falls is an average over two converter periods.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| VOUT before SRC (largest step of its 80 ns averages) | 0.5511 V (0.001 mV) | 0.5492 V (0.003 mV) | 0.5523 V (0.009 mV) |
-| PASS | 1 / 1 | 1 / 1 | 1 / 1 |
+| VOUT before SRC | 0.5511 V | 0.5492 V | 0.5523 V |
+| largest step of its 80 ns averages before SRC | 0.001 mV | 0.003 mV | 0.009 mV |
+| PASS | 1 | 1 | 1 |
 | WORD | 11 11 10 01 | 11 11 10 01 | 11 11 10 01 |
-| DONE after TEST_EN | 10.36 µs | 10.36 µs | 10.36 µs |
+| DONE after TEST_EN | 10.92 µs | 10.92 µs | 10.92 µs |
 | strobes on CLK_CMP | 4 | 4 | 4 |
+| VOUT at the SRC, SNK, OFF_SRC and OFF strobes | 0.547, 0.552, 0.620, 0.380 V | 0.548, 0.552, 0.624, 0.314 V | 0.547, 0.552, 0.615, 0.387 V |
+| VOUT before TEST_EN falls (LDO alone, recovering from OFF) | 0.5856 V | 0.5779 V | 0.5770 V |
 | CONV_EN high after TEST_EN falls | 360 ns | 360 ns | 360 ns |
 | normal mode and result kept at the end | yes | yes | yes |
-| VOUT at the four strobes | 0.544, 0.552, 0.620, 0.380 V | 0.546, 0.552, 0.624, 0.314 V | 0.544, 0.552, 0.615, 0.387 V |
-| VOUT before TEST_EN falls (LDO alone, recovering from OFF) | 0.5856 V | 0.5779 V | 0.5770 V |
 | VOUT error at 1 mA after the release (vout_normal_err_mv) | +2.67 mV | +3.12 mV | +8.08 mV |
 
-In END the LDO brings VOUT back from the OFF level with an overshoot to at most 0.591 V (ss_cold), and
-TEST_EN falls before it has settled. The LDO alone carries the tester's 1 mA from 100 ns after the fall
-until the qualified low brings the converter back, 360 ns after the fall, and VOUT peaks at 0.593 V
-(ss_cold) in that time. The converter and the LDO then hold VOUT within ±25 mV under the load, as the last
-row shows. The judged averages start 0.46 µs after the converter's restart, where VOUT is still settling,
-and at ff_hot the six averages fall from +8.1 to +4.0 mV. DONE rises 20 ns after PASS and WORD[0] at
-every corner (testmode.txt). Any XSPICE device lowers
+The SRC strobe comes closest to its window edge, with VOUT 22 to 23 mV above VWIN_LO at the three corners.
+In each run DONE rises 20 ns after PASS and WORD[0], and STATE reads IDLE on the edge that raises CONV_EN,
+since the test ends from END (testmode.txt).
+
+In END the LDO brings VOUT back from the OFF level with an overshoot, and TEST_EN falls before it has
+settled. At ss_cold VOUT is still rising then, at 0.591 V. The LDO alone carries the tester's 1 mA from
+100 ns after the fall until the qualified low restarts the converter, 360 ns after the fall, and VOUT peaks
+at 0.593 V (ss_cold) in that time. It is back within ±25 mV 0.18, 0.25 and 0.11 µs after the fall (tt,
+ss_cold, ff_hot), before the converter restarts, and the converter and the LDO then hold it there under the
+load, as the last row shows. The judged averages start 0.46 µs after the converter's restart, where VOUT is
+still settling, and at ff_hot the six averages fall from +8.1 to +4.0 mV. Any XSPICE device lowers
 ngspice's trtol from 7 to 1, so the deck sets xtrtol back to 7.
 
 The iq bench (benches/iq.sp) runs cr_ip with the sequencer's kit-cell netlist (`make seq_netlist`) as
@@ -313,11 +322,13 @@ rather than stepping there. Its 33 flip-flops are set by .ic lines from `make se
 high from the start. The comparator latches start at the verdicts of a test with no tester load. Stepping
 through the sequence on the kit-cell netlist is out of reach. At the default reltol it stopped with
 'timestep too small' at VIN on the first clock edges of SRC. At reltol 1e-4 the netlist alone cost about
-600 s of ngspice a simulated microsecond, so the 10.4 µs from TEST_EN to DONE would take over an hour and
-a half.
+600 s of ngspice a simulated microsecond, so the 10.9 µs from TEST_EN to DONE would take about 110 min.
 
 From the initial state VOUT slides through the dead zone on the decap's leakage, so a 50 µA kick from the
 tester for 0.6 µs first puts the source device on. The input current is averaged from 1.5 to 3.5 µs, over
-which VOUT moves 0.10 mV. It reads 61.1 µA at tt against the specification's 80 µA. The current is still
-settling in that window and reads 59.8 µA over its last 0.25 µs. The run took 20 min of one thread, with
+which VOUT moves 0.12 mV between the window's first and last tenths. It reads 61.1 µA against the 80 µA
+limit, and 59.8 µA over the window's last 0.25 µs, where it is still settling. These figures come from the
+iq bench at tt (extracted LDO core, every other block its schematic) on the netlist of the sequencer with
+the qualified release and SRC_CYCLES = 48. END parks the same flip-flops at the same values with either
+count, and the iq bench has not been rerun with SRC_CYCLES = 76. The run took 20 min of one thread, with
 another run on the second core.
