@@ -3,7 +3,10 @@
 *-------------------------------------------------------------------------------
 .param conv_en=0 src_en=1 snk_en=0
 .include benches/top_bench.inc
-.include benches/stopped_op.inc
+
+* Sparse, not the configuration's KLU: with the sink miswired (the sink_enable_net fault)
+* KLU's stepping failed 8 of 20 operating points at ss_cold that Sparse solves.
+.options sparse
 
 *---- Stimulus ------------------------------------------------------------------
 vsup   vin_src  0     {vdd}

@@ -3,13 +3,12 @@
 *-------------------------------------------------------------------------------
 * Without a guess, both of ngspice's gmin stepping methods fail on cr_top and source
 * stepping then takes about 2,700 iterations an operating point. From this guess Newton
-* converges at once in 160 of the 192 loop and ldo_dc runs of a three-corner check, and
-* the rest fall back on stepping as before. Logic nodes sit at a rail, the comparators
-* in reset and the drivers parked. Analog levels are typed from loop_src_sweep's 0.25 mA
-* point (ss_cold, 1.08 V) and only start the iteration, so any corner or sample
-* converges to its own. The OTA's inner nets carry the extracted layout's names. GP, GN
-* and the inverters' nets are left out, since ldo_dc changes the enables between its
-* two points.
+* converges at once in most loop runs (all but 19 of the 132 of a three-corner check), and
+* the rest fall back on stepping as before. Logic nodes sit at a rail, the comparators in
+* reset and the drivers parked. Analog levels are typed from loop_src_sweep's 0.25 mA point
+* (ss_cold, 1.08 V) and only start the iteration, so any corner or sample converges to its
+* own. The OTA's inner nets carry the extracted layout's names. GP, GN and the inverters'
+* nets are left out, since they follow the enables.
 
 *---- Output, bias and LDO --------------------------------------------------------
 .nodeset v(vout)=0.551 v(fb)=0.551
