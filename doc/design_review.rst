@@ -7,7 +7,8 @@ cumreg design review findings
 
 The plan was reviewed before any circuit existed (R1 to R12), its rejection and undershoot budgets a second
 time (three cases), and the first transistor cut once it regulated at three corners (S1 to S4, items a to
-f), the changed plan with the test mode once more (C1 to C8), and the built specification (T1 to T7).
+f), the changed plan with the test mode once more (C1 to C8), the built specification (T1 to T7) and
+the first landing of the fourth step (U1 to U5).
 Each finding is listed below with the
 run that covers it. Unless a row says otherwise, figures come
 from ``signoff run signoff/cumreg.toml`` on the second cut, which simulates the drawn LDO core as its
@@ -351,8 +352,8 @@ sequencer's from its Icarus bench.
        4.5 µs; the load bench's plateaus are 2 µs; the running start-up ends 1 µs sooner and the long
        start-up ramp steps coarser where nothing switches; the sink_enable_net fault is caught by ldo_dc's sink-only point instead of three test-mode
        runs.
-       Open: the two-core run still takes 96 minutes and 185 CPU-minutes, 6 % less CPU than before, not
-       half; ci_cost stays in signoff/pending.
+       That run still took 96 minutes and 185 CPU-minutes on two cores, 6 % less CPU than before, not
+       half. The rest of the work is U4 in section 7.
      - The two-core clean-clone run of b918b81 and the eight-core one of dce9e64 (the same benches) in
        doc/runs.md section 5.
    * - T3
@@ -393,3 +394,71 @@ sequencer's from its Icarus bench.
      - STATE is Gray-coded around IDLE, SRC, SNK, OFF_SRC, OFF and END; aborts pass through unloaded
        codes (EXIT, EXIT_OFF_SRC) so that every change is one bit.
      - seq_bench's state_steps check on every transition the bench makes, every route taken.
+
+7 Findings on the test mode's repairs and CI's cost
+===================================================
+
+The first landing of the fourth step was read again with one scratch Icarus run of a copy of the
+sequencer's bench and the profile of a top-level transient. U1 to U3 and U5 concern the test mode and U4
+CI's cost. The sequencer's figures come from its Icarus bench (``signoff sim signoff/cumreg.toml
+seq_bench``), and the test-mode figures from ``signoff sim signoff/cumreg.toml testmode modes --corner
+tt,ss_cold,ff_hot`` on the extracted LDO core with every other block as its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 7 26 36
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - U1
+     - A single low sample of TEST_EN undoes a test. A 12 ns glitch in END returns the sequencer to
+       IDLE, and with TEST_EN high again the test reruns and clears DONE, PASS and WORD. Mid-test one
+       low sample aborts.
+     - high
+     - TEST_EN's fall is qualified as its rise: one counter counts the samples in a row that differ
+       from the level the state stands for, and the 17th starts a test, aborts a test state or returns
+       END to IDLE. A new test needs a qualified low first. The converter now restarts 360 ns after
+       TEST_EN falls.
+     - seq_bench: low pulses of 1 and 15 periods and the longest unqualified one in SRC, SNK, OFF_SRC
+       and OFF (low_1, low_15, low_longest), the same in END followed by a re-rise that starts nothing
+       (end_low_*), a qualified low in END that keeps DONE, PASS and WORD (end_low_exact), and the
+       aborts in every state: failures 0, unknown outputs 0. testmode: restore 360 ns, PASS 1 at every
+       corner.
+   * - U2
+     - DONE, PASS and WORD are written on the same edge through separate paths, so a tester can read
+       DONE = 1 with PASS still 0.
+     - high
+     - PASS and WORD[1:0] are stored on the edge into END and DONE rises one clock later. DONE falls on
+       entering SRC, one edge before PASS and WORD clear.
+     - seq_bench's done_order (whenever DONE is high, PASS and WORD have held their final values for a
+       clock) and done_edge (samples one clock either side of DONE's edge). testmode: DONE 20 ns after
+       PASS and WORD[0] at every corner.
+   * - U3
+     - SRC's 48 cycles rested on a recovery from a typed start, not on SRC's entry from normal mode,
+       where the sink carries the converter's surplus and EA must cross the whole dead zone.
+     - high
+     - The modes bench starts in a settled normal mode (typed per corner, benches/normal_ic.inc) and
+       enters SRC as the sequencer does, with the tester's 1 mA 100 ns late. SRC settles in 636 / 0 /
+       711 ns, so SRC waits 76 cycles. SNK, OFF_SRC and OFF keep 110, 136 and 205. The sequencer
+       bench's model takes the new settling times.
+     - modes at every corner with the dwells at the counts (its post script refuses a state that stays
+       settled for less time than it took to settle): word_ok 1. testmode enters SRC from the same
+       normal mode (80 ns averages step by at most 0.009 mV before SRC): PASS 1, word 11 11 10 01,
+       output error after the release +2.7 / +3.1 / +8.1 mV.
+   * - U4
+     - CI on two cores took 96 minutes and 185 CPU-minutes, over its 75-minute aim.
+     - high
+     - Gear with KLU chosen by a convergence comparison at three corners (trapezoidal integration
+       fails it on the pass devices' overlap and efficiency). The loop and ldo_dc benches start their
+       operating points from a typed guess. psrr, psrr_centre and eff start from a settled state typed
+       per process and supply, so the tone starts at 2.44 µs and the efficiency run lasts 2 µs. The
+       efficiency average now also waits for the input power to settle.
+     - The method comparison and the two-core clean-clone run in doc/runs.md section 5.
+   * - U5
+     - doc/testmode.md and benches/iq.sp spoke of 708 and 705 cycles and a 14 µs sequence.
+     - low
+     - Restated from the present sequence: 527 dwell cycles, DONE on the 547th edge after TEST_EN.
+     - Reading the documents.

@@ -186,7 +186,7 @@ four cores, with folders build/cmp/SETTING_BENCH_CORNER. CONFIG was a scratch co
 signoff/cumreg.toml that differed only in its [spice] options and, for B, in scratch copies of the four
 decks with the halved steps. Every deck copy added `rusage all` after its `tran` and was otherwise
 unchanged. No run stopped with 'timestep too small' or another error, and KLU printed a singular-matrix
-warning in some operating points (note 70). The figures are given in the table below, each cell as tt /
+warning in some operating points (note 77). The figures are given in the table below, each cell as tt /
 ss_cold / ff_hot. VOUT at each strobe was read from the run's modes.txt at the strobe's rising edge. At
 ff_hot the load bench prints no t_cross_ns under any setting, because the converter carries the step and
 the source device never takes 0.1 mA more.
@@ -235,7 +235,7 @@ the same overlap (2.336 / 1.035 / 3.764 µA) and efficiency (65.177 / 66.805 / 5
 falls with each halving of its ceiling (65.319 / 66.900 / 57.387 % at a quarter of it, build/cmp/Q_eff_*),
 towards a limit that, extrapolated from the three ceilings, lies 0.09-0.12 points above trap's. Neither
 figure is near a limit, but the trap figures are not the converged gear figures on which the rows were
-signed off (note 69). Note that eff itself moves 0.06-0.27 points with gear's halved ceiling, as the 1, 2
+signed off (note 76). Note that eff itself moves 0.06-0.27 points with gear's halved ceiling, as the 1, 2
 and 4 ns runs of section 4 showed at tt.
 
 The model bench's noise run is the only .noise analysis, and KLU stops it ('Noise simulation is not (yet)
