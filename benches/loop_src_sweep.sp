@@ -7,6 +7,10 @@
 .include benches/top_bench.inc
 .include benches/stopped_op.inc
 
+* Sparse, not the configuration's KLU: KLU's stepping failed 7 of 20 operating points of
+* loop_snk_sweep at ss_cold that Sparse solves.
+.options sparse
+
 *---- Stimulus ------------------------------------------------------------------
 vsup   vin_src  0     {vdd}
 vinj   fb       vout  dc 0  ac 1

@@ -339,3 +339,41 @@ signoff/cumreg.toml BENCH --corner C`, or a scratch deck where named).
     message. The stepping then converges to the same state: the figures of every bench compared equal
     Sparse's to their printed digits, and the model's agree to five. Fix: none needed. The warning does
     not mark a failed run.
+
+## Shorter top-level transients, second pass
+
+78. **psrr at tt stopped with the time step too small at VIN when the tone started at 2.4 µs** (typed
+    settled state, gear with Sparse or KLU: stopped at 3.22 µs, 0.82 µs into the tone, as in note 61;
+    also with the deck's 0.2 ns step halved and with EA typed 13 mV lower). Cause: not found. The same
+    deck with the tone at 2.44 µs ran at every corner, as did psrr_centre at its own supplies. Fix: the
+    tone starts at 2.44 µs.
+79. **Typed states keyed on the supply alone left psrr_centre unsettled at ss_cold and ff_hot**
+    (0.994 and 0.249 mV between its 0.96 µs averages, against 0.24 mV), and the 2 µs eff run at
+    ss_cold drifting (VOUT 0.5486 V rising to 0.5525 V before the sink took over). Cause: psrr_centre
+    and eff run near 1.2 V at every corner, so a key on the supply gave the ss and ff processes the
+    typical state, with EA in the dead zone instead of at the sink (ss, 0.457 V) or the source
+    (ff, 0.539 V). Fix: benches/run_ic.inc keys the state on the process too, read from the kit's
+    oxide factor, since no corner name reaches a deck.
+80. **The eff bench's first efficiency from a typed state read 1 point low** (tt, 2 µs: 64.59 % against
+    per-period figures of 65.25-65.29 % from 0.48 µs on). Cause: VOUT was settled at once, so the
+    average began at the first period, while the converter's first periods out of park drew about
+    20 % more input power. Fix: the average also waits until the per-period input power moves by
+    less than 0.25 % a period. The same reading showed that the landed 3 µs runs had not settled:
+    their per-period efficiency still moved by 0.2-0.4 points at the end (tt), and they read 0.3,
+    0.7 and −0.3 points off the settled 65.26, 66.27 and 58.05 % (tt, ss_cold and ff_hot, the last
+    two from 7 µs runs).
+81. **The sink_enable_net fault's ldo_dc runs failed at ss_cold under KLU** (patched copy: 5 of 20
+    operating points with the loop benches' typed guess, 8 of 20 without it: "Transient op failed,
+    timestep too small"). Cause: KLU's gmin and source stepping fail where Sparse's succeed on that
+    circuit, whose sink-only point has VOUT near 1.5 V. The fault is counted only on a row that goes
+    from met to missed, so an unmeasured row would have let it pass. Fix: ldo_dc sets `.options
+    sparse` and takes no guess, as landed: the patched copy then read +901 to +981 mV in all 60
+    samples at the three corners.
+82. **loop_snk_sweep failed 7 of its 20 operating points at ss_cold under KLU** (gear with KLU, the
+    typed guess of benches/stopped_op.inc: "Transient op failed, timestep too small"). The same deck
+    with Sparse solved all 60 samples at the three corners. Cause: as note 81, KLU's stepping fails
+    on these converter-stopped operating points where Sparse's succeeds, and only tt had been run
+    under KLU for the mismatch benches. Fix: the four loop decks set `.options sparse` after the
+    configuration's KLU. Every transient bench was run under KLU at the three corners without a
+    failed operating point.
+

@@ -250,5 +250,40 @@ loop_snk, iq, psrr_centre, testmode, step, startup, startup_run, noload, and the
 cmp_offset (30 samples), ldo_dc, loop_src_sweep and loop_snk_sweep (20 samples each). Every printed
 figure was equal, except six of the model's 69, which moved in their fifth or sixth digit (ripple_err_pct
 0.0456012 to 0.0456049 %). The fourteen benches took 2688 CPU-seconds against 2927 (8 % less). iq, whose
-netlist holds the kit-cell sequencer, took 19 % less. These benches were not run at ss_cold and ff_hot
-under D, and no whole sign-off run was made.
+netlist holds the kit-cell sequencer, took 19 % less. The same benches were then run under D at ss_cold and
+ff_hot (build/sim/klu_corners). Every transient bench ran without a failed operating point, but
+loop_snk_sweep failed 7 of its 20 operating points at ss_cold, and ldo_dc failed 8 of 20 at ss_cold on
+a copy with the sink_enable_net fault (notes 81 and 82). Sparse solves all of them, so ldo_dc and the
+four loop decks set `.options sparse` after the configuration's KLU, which leaves KLU to the transients.
+
+### 5.2 Simulated time
+
+The operating points of the loop benches start from a typed guess (benches/stopped_op.inc), because
+ngspice's gmin stepping fails on cr_top and source stepping then takes about 2,700 iterations. One run
+of loop_src_sweep at ss_cold fell from 25.8 s of analysis to 0.6 s. From the guess, Newton converges at
+once in 113 of the 132 loop runs at the three corners, and the rest step as before (build/sim/ns_all2).
+The margins moved by at most 0.005° and the crossover frequencies by at most 0.5 %. The worst samples are
+unchanged: 68.437° for the source loop at ff_hot and 56.335° for the sink loop at ss_cold.
+
+psrr, psrr_centre and eff start from a settled 1 mA state typed by process and supply
+(benches/run_ic.inc). The tone starts at 2.44 µs instead of 4.5 µs, so a psrr run simulates 5.44 µs
+instead of 7.5 µs, and the eff run lasts 2 µs instead of 3 µs. The figures moved as given in the table
+below (build/sim/psrr_244, build/sim/ic_proc and build/sim/eff_typed, gear with KLU, against section 5.1's
+D).
+
+| figure | before (tt / ss_cold / ff_hot) | now |
+|---|---|---|
+| psrr.psrr_db | 15.641 / 26.638 / 32.577 | 15.641 / 26.636 / 32.577 |
+| psrr_centre.psrr_db | 15.289 / 16.197 / 16.58 | 15.287 / 16.197 / 16.58 |
+| eff.eff_pct (1.2 V) | 65.563 / 66.985 / 57.737 | 65.261 / 66.326 / 58.056 |
+
+The efficiency moved by up to 0.66 points because the 3 µs runs from the old start had not settled. Their
+per-period efficiency still moved by 0.2 to 0.4 points at the end of the run (tt), while runs of 7 µs at
+ss_cold and ff_hot settle at 66.27 and 58.05 %, and the new tt run holds 65.25 to 65.29 % from 0.48 µs
+on (note 80). The efficiency average now also waits until the per-period input power moves by less than
+0.25 % a period, since a typed VOUT is settled before the converter's first periods are.
+
+The modes and testmode benches now start in a settled normal mode and enter SRC as the sequencer does,
+and SRC waits 76 cycles: modes simulates 10.94 µs instead of 9.98 µs and testmode 12.96 µs instead of
+12.4 µs. The iq run could not be shortened: ending at 3.0 µs instead of 3.5 µs, its post script refused
+the window because VOUT moved 0.785 mV across it (build/sim/iq30).
