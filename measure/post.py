@@ -19,6 +19,7 @@ VREF = 0.55          # the output the specification asks for
 PERIOD = 80e-9       # one full four-phase cycle of the converter (12.5 MHz)
 FSTEP = 0.2e-3       # smallest load step the benches make
 WINDOW_AFTER_STEP = 2e-6
+HELD_DRIFT = 0.2e-3  # a plateau run from a typed state: its two halves agree within this
 
 
 def plateau_windows(t, i_load, t_end):
@@ -37,6 +38,19 @@ def settled_average(t, v, t0, t1, min_periods=4):
     return ts, ts + n * PERIOD, M.average(t, v, ts, ts + n * PERIOD)
 
 
+def held_average(t, v, t0, t1, drift=HELD_DRIFT):
+    """Settled average of a plateau that the deck starts from a typed steady state. The state
+    must be the settled one, so the averages over the two halves of its settled periods agree
+    within the drift."""
+    a, b, avg = settled_average(t, v, t0, t1)
+    half = (int(round((b - a) / PERIOD)) // 2) * PERIOD
+    moved = M.average(t, v, b - half, b) - M.average(t, v, a, a + half)
+    if abs(moved) >= drift:
+        raise M.MeasureError(f"VOUT moves {moved * 1e3:.3f} mV across the plateau before the step: "
+                             f"the typed state is not the settled one")
+    return a, b, avg
+
+
 def load(d):
     w = M.read_wrdata(os.path.join(d, "load.txt"), ["vout", "iload", "imp", "imn"])
     imp, imn = np.abs(w["imp"]), np.abs(w["imn"])
@@ -44,9 +58,11 @@ def load(d):
     plats = plateau_windows(t, w["iload"], float(t[-1]))
     if len(plats) != 3:
         raise M.MeasureError(f"expected three load plateaus, found {len(plats)}")
+    if not plats[1][2] > plats[0][2]:
+        raise M.MeasureError("the first load step falls: the undershoot needs a rising one")
     avgs, wins = [], []
-    for t0, t1, _lvl in plats:
-        a, b, avg = settled_average(t, v, t0, t1)
+    for k, (t0, t1, _lvl) in enumerate(plats):
+        a, b, avg = held_average(t, v, t0, t1) if k == 0 else settled_average(t, v, t0, t1)
         avgs.append(avg)
         wins.append((a, b))
         print(f"vout_{_lvl * 1e6:.0f}ua_v = {avg:.6f}")
@@ -76,14 +92,14 @@ def load(d):
 
 
 def step(d):
-    """Undershoot of one load step: the settled average before it less the least VOUT in the
-    2 us after it."""
+    """Undershoot of one load step: the settled average before it, which must hold still, less
+    the least VOUT in the 2 us after it."""
     w = M.read_wrdata(os.path.join(d, "step.txt"), ["vout", "iload"])
     t, v = w["t"], w["vout"]
     plats = plateau_windows(t, w["iload"], float(t[-1]))
     if len(plats) != 2 or not plats[1][2] > plats[0][2]:
         raise M.MeasureError(f"expected one rising load step, found {len(plats)} plateaus")
-    _, _, before = settled_average(t, v, plats[0][0], plats[0][1])
+    _, _, before = held_average(t, v, plats[0][0], plats[0][1])
     t_step = plats[1][0] - 5e-9
     if t[-1] < t_step + WINDOW_AFTER_STEP:
         raise M.MeasureError("the run ends less than 2 us after the step")

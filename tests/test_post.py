@@ -11,15 +11,15 @@ import pytest
 from conftest import ROOT
 
 
-def write_load(path, with_source=True):
+def write_load(path, with_source=True, drift=0.0, levels=(0.5e-3, 1.5e-3, 1.0e-3)):
     t = np.arange(0, 7.5e-6 + 1e-13, 0.5e-9)
     ts, tb = 2.5e-6, 5.0e-6
-    iload = np.where(t < ts, 0.5e-3, np.where(t < tb, 1.5e-3, 1.0e-3))
+    a, b, c = levels
     # edges of 1 ns, as the deck's
-    iload = np.interp(t, [0, ts, ts + 1e-9, tb, tb + 1e-9, t[-1]], [0.5e-3, 0.5e-3, 1.5e-3, 1.5e-3, 1.0e-3, 1.0e-3])
+    iload = np.interp(t, [0, ts, ts + 1e-9, tb, tb + 1e-9, t[-1]], [a, a, b, b, c, c])
     v = np.empty_like(t)
     p1 = t < ts
-    v[p1] = 0.552 + 0.001 * np.sin(2 * math.pi * 50e6 * t[p1])          # 0.552 V average, 2 mV pp
+    v[p1] = 0.552 + drift * t[p1] + 0.001 * np.sin(2 * math.pi * 50e6 * t[p1])  # 0.552 V average, 2 mV pp
     p2 = (t >= ts) & (t < tb)
     v[p2] = 0.548 - 0.020 * np.exp(-(t[p2] - ts) / 0.2e-6)              # 20 mV dip to 0.528 V
     p3 = t >= tb
@@ -70,11 +70,11 @@ def test_load_without_source_crossing_still_prints_the_rest(tmp_path):
     assert f["undershoot_mv"] == pytest.approx(24.0, abs=0.1)
 
 
-def write_step(path, dip=0.020, t_end=3.6e-6):
+def write_step(path, dip=0.020, t_end=3.6e-6, drift=0.0, levels=(0.5e-3, 1.5e-3)):
     t = np.arange(0, t_end + 1e-13, 0.5e-9)
     ts = 1.5e-6
-    iload = np.interp(t, [0, ts, ts + 1e-9, t[-1]], [0.5e-3, 0.5e-3, 1.5e-3, 1.5e-3])
-    v = np.where(t < ts, 0.553 + 0.001 * np.sin(2 * math.pi * 50e6 * t),
+    iload = np.interp(t, [0, ts, ts + 1e-9, t[-1]], [levels[0], levels[0], levels[1], levels[1]])
+    v = np.where(t < ts, 0.553 + drift * t + 0.001 * np.sin(2 * math.pi * 50e6 * t),
                  0.548 - dip * np.exp(-(t - ts) / 0.2e-6))
     np.savetxt(path, np.column_stack([t, v, t, iload]))
 
@@ -98,6 +98,54 @@ def test_step_too_short_or_missing_fails(tmp_path):
 def test_load_missing_waveform_fails(tmp_path):
     r = run_post(tmp_path)
     assert r.returncode != 0 and "cannot read" in r.stdout
+
+
+# The benches start from a typed 0.5 mA state, so the first plateau must hold still: 0.4 mV/us
+# moves its halves' averages ~0.5 mV apart, 0.05 mV/us only ~0.06 mV.
+@pytest.mark.parametrize("drift, held", [(400.0, False), (-400.0, False), (50.0, True), (-50.0, True)])
+def test_load_first_plateau_must_hold_still(tmp_path, drift, held):
+    write_load(tmp_path / "load.txt", drift=drift)
+    r = run_post(tmp_path)
+    if held:
+        assert r.returncode == 0, r.stdout + r.stderr
+        assert figures(r.stdout)["undershoot_mv"] == pytest.approx(24.0 + drift * 2.5e-6 * 1e3 / 2, abs=0.15)
+    else:
+        assert r.returncode != 0 and "typed state is not the settled one" in r.stdout
+        assert "undershoot_mv" not in r.stdout
+
+
+def test_load_falling_first_step_fails(tmp_path):
+    write_load(tmp_path / "load.txt", levels=(1.5e-3, 0.5e-3, 1.0e-3))
+    r = run_post(tmp_path)
+    assert r.returncode != 0 and "first load step falls" in r.stdout
+
+
+def test_load_garbled_waveform_fails(tmp_path):
+    write_load(tmp_path / "load.txt")
+    lines = (tmp_path / "load.txt").read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    (tmp_path / "load.txt").write_text("\n".join(lines) + "\n")
+    r = run_post(tmp_path)
+    assert r.returncode != 0 and "not numbers" in r.stdout
+
+
+@pytest.mark.parametrize("drift", [400.0, -400.0])
+def test_step_plateau_before_the_step_must_hold_still(tmp_path, drift):
+    write_step(tmp_path / "step.txt", drift=drift)
+    r = post("step", tmp_path)
+    assert r.returncode != 0 and "typed state is not the settled one" in r.stdout
+    assert "undershoot_mv" not in r.stdout
+
+
+def test_step_falling_or_garbled_fails(tmp_path):
+    write_step(tmp_path / "step.txt", levels=(1.5e-3, 0.5e-3))
+    r = post("step", tmp_path)
+    assert r.returncode != 0 and "rising load step" in r.stdout
+    write_step(tmp_path / "step.txt")
+    lines = (tmp_path / "step.txt").read_text().splitlines()
+    (tmp_path / "step.txt").write_text("\n".join(lines[:-1] + [lines[-1].split()[0]]) + "\n")
+    r = post("step", tmp_path)
+    assert r.returncode != 0 and "step.txt" in r.stdout and "undershoot_mv" not in r.stdout
 
 
 def run_ldo_dc(d):

@@ -321,3 +321,24 @@ signoff/cumreg.toml BENCH --corner C`, or a scratch deck where named).
     the dead source lets VOUT fall for 1.52 µs instead of 0.96 µs, so the tester's 0.5 mA no longer lifts
     it back into the window before the SNK strobe, and OFF_SRC then ends inside the window. Fix: the
     bench and the documents list 01 01 11 01 again (note 67's word); PASS stays 0.
+
+## Load benches from a typed state (load, step)
+
+76. **The plateaus before the load steps were still moving** (load and step as committed in 7fe1c60,
+    three corners, method=gear with KLU). Judged by the post scripts' new check, VOUT moved 0.9-1.7 mV
+    between the two halves of each settled window before the step, and the 0.5 mA averages sat 0.7-1.7 mV
+    from the levels that 5 us runs settle to (load: 551.73 against 550.90 mV at tt, 547.12 against
+    548.67 mV at ss_cold; step at tt: 552.47 against 550.75 mV). Cause: each run started with VOUT at
+    0.55 V and EA left to the operating point inside the dead zone, so EA stepped to its settled level
+    through C_c, and the compensation node's tail through R_z lasted longer than the plateau. The settled
+    rule (0.5 mV a period) accepts such a tail. Fix: the decks start from the settled 0.5 mA state
+    (benches/light_ic.inc, benches/edge_ic.inc), and the post scripts refuse a plateau before the step
+    whose halves differ by 0.2 mV or more. The typed runs move 0.003-0.038 mV.
+77. **The step deck's corners could not be told apart by the supply**, since it runs at 1.166 V at every
+    corner, and `.param x = {temper}` stops ngspice with 'Undefined parameter [temper]'. Fix:
+    benches/edge_ic.inc chooses its levels by the kit's oxide factor sg13g2_lv_nmos_toxo, which the MOS
+    corner sections set to 1.04 (ss), 1.00 (tt) and 0.96 (ff).
+78. **A 0.5 mA settling run at ff_hot and 1.166 V stopped with the time step too small at VIN** (scratch
+    deck, 5 us from a guessed state, stopped at 4.02 us). Cause: not found, as in notes 61 and 63. The
+    state was taken over the 0.96 us before 3.84 us, where it had settled, and the step deck ran to its
+    end from the typed state at every corner. Fix: none needed yet.
