@@ -455,8 +455,12 @@ tt,ss_cold,ff_hot`` on the extracted LDO core with every other block as its sche
        fails it on the pass devices' overlap and efficiency). The loop and ldo_dc benches start their
        operating points from a typed guess. psrr, psrr_centre and eff start from a settled state typed
        per process and supply, so the tone starts at 2.44 µs and the efficiency run lasts 2 µs. The
-       efficiency average now also waits for the input power to settle.
-     - The method comparison and the two-core clean-clone run in doc/runs.md section 5.
+       efficiency average now also waits for the input power to settle. The load and step decks start
+       from a settled 0.5 mA state. Open: the two-core clean-clone run of cff3f7c took 82 minutes and
+       160 CPU-minutes, 14 % less wall time than before and still over 75, so ci_cost stays in
+       signoff/pending.
+     - The method comparison (doc/runs.md section 5.1) and the two-core clean-clone run of cff3f7c,
+       SIGNOFF PASS for both configurations (section 5).
    * - U5
      - doc/testmode.md and benches/iq.sp spoke of 708 and 705 cycles and a 14 µs sequence.
      - low

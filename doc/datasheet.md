@@ -75,7 +75,7 @@ capacitors) and ff_hot (ff, 1.32 V, 85 °C, best-case resistors and capacitors).
 ## 4 Electrical characteristics
 
 The figures in this section come from the `signoff run signoff/cumreg.toml` of `.ci/run` on a clean clone
-of commit b918b81 restricted to two cores, in which the LDO core is its extracted layout and every other block its schematic. Each figure names its bench and figure (bench.figure); the benches and their
+of commit cff3f7c restricted to two cores, in which the LDO core is its extracted layout and every other block its schematic. Each figure names its bench and figure (bench.figure); the benches and their
 windows are described in doc/testmode.md, doc/sizing.md and the decks under benches/. Rows marked
 "project" are the design's own rows beyond the specification.
 
@@ -85,16 +85,16 @@ VOUT with 200 pF and a current sink with 1 ns edges.
 
 | parameter (bench.figure) | conditions | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|
-| output error, worst plateau (load.vout_err_mv) | 0.5, 1.5, 1.0 mA, 2 µs each | −2.3 mV | −3.8 mV | +2.8 mV | ±25 mV |
+| output error, worst plateau (load.vout_err_mv) | 0.5, 1.5, 1.0 mA for 1.2, 2 and 1.4 µs from the settled 0.5 mA state | −2.4 mV | −3.7 mV | +2.1 mV | ±25 mV |
 | regulation point, LDO alone (ldo_dc.vout_err_mv) | source-only 1 mA, sink-only 0.5 mA, 20 mismatch samples | −5.1 … +3.3 mV | −5.5 … +2.9 mV | −4.9 … +3.9 mV | ±25 mV |
-| ripple (load.ripple_mv) | 1 mA plateau, four phases | 3.4 mV | 2.8 mV | 3.8 mV | ≤ 30 mV |
-| undershoot (load.undershoot_mv) | 0.5 → 1.5 mA in 1 ns | 13.4 mV | 5.9 mV | 5.4 mV | ≤ 60 mV |
-| undershoot on the sink edge (step.undershoot_mv, project) | VIN 1.166 V, 0.5 → 1.5 mA | 15.7 mV | 13.4 mV | 15.5 mV | ≤ 60 mV |
+| ripple (load.ripple_mv) | 1 mA plateau, four phases | 3.3 mV | 2.5 mV | 3.8 mV | ≤ 30 mV |
+| undershoot (load.undershoot_mv) | 0.5 → 1.5 mA in 1 ns | 12.7 mV | 7.2 mV | 4.7 mV | ≤ 60 mV |
+| undershoot on the sink edge (step.undershoot_mv, project) | VIN 1.166 V, 0.5 → 1.5 mA | 14.2 mV | 12.6 mV | 16.7 mV | ≤ 60 mV |
 | dead-zone crossing after the step (load.t_cross_ns) | 0.5 → 1.5 mA | 225 ns | 19 ns | none needed | |
-| current both pass devices carry at once (load.overlap_ua) | whole load run | 1.9 µA | 0.9 µA | 3.4 µA | |
+| current both pass devices carry at once (load.overlap_ua) | whole load run | 1.8 µA | 0.9 µA | 2.8 µA | |
 | rejection (psrr.psrr_db) | 20 mV at 1 MHz on VIN, 1 mA | 15.6 dB | 26.6 dB | 32.6 dB | ≥ 12 dB |
 | rejection at the dead-zone centre (psrr_centre.psrr_db, project) | VIN 1.2016 / 1.2001 / 1.2116 V | 15.3 dB | 16.2 dB | 16.6 dB | ≥ 12 dB |
-| efficiency (eff.eff_pct) | 1 mA, VIN 1.2 V | 65.6 % | 67.0 % | 57.7 % | ≥ 45 % (stretch 60 % at tt) |
+| efficiency (eff.eff_pct) | 1 mA, VIN 1.2 V | 65.3 % | 66.3 % | 58.1 % | ≥ 45 % (stretch 60 % at tt) |
 | start-up (startup.t_settle_us) | VIN ramp 1 µs and 50 µs, 0.5 mA, converter stopped | 0.36 µs | 0.00 µs | 0.46 µs | ≤ 20 µs |
 | start-up, converter running (startup_run.t_settle_us, project) | 1 µs ramp | 0.11 µs | 0.00 µs | 0.16 µs | ≤ 20 µs |
 | output peak-to-peak at no load (noload.vout_pp_mv, project) | converter stopped | 0.010 mV | 0.054 mV | 0.001 mV | ≤ 1 mV |
@@ -120,7 +120,7 @@ The quiescent current, the test comparator and the test mode are given in the ta
 | comparator offset σ, BELOW_HI side (cmp_offset.offset_hi_mv, project) | 30 mismatch samples, schematic | 1.93 mV | 0.95 mV | 4.62 mV | ≤ 6 mV |
 | test mode on cr_ip (testmode.pass) | sequencer co-simulated, section 6 | 1 | 1 | 1 | 1 |
 | test-mode states on cr_top (modes.word_ok, project) | enables from the bench | 1 | 1 | 1 | 1 |
-| output at 1 mA after the test ends (testmode.vout_normal_err_mv, project) | section 6 | +3.4 mV | +4.1 mV | +5.2 mV | ±25 mV |
+| output at 1 mA after the test ends (testmode.vout_normal_err_mv, project) | section 6 | +2.7 mV | +3.1 mV | +8.1 mV | ±25 mV |
 | model's ripple against the transistors (model.ripple_err_pct) | 1 mA, four phases, section 7 | 0.05 % | 10.8 % | 12.9 % | within 25 % |
 
 The sequencer's figures do not depend on a transistor corner and are given in the table below.
@@ -129,12 +129,12 @@ The sequencer's figures do not depend on a transistor corner and are given in th
 |---|---|---|---|
 | failed checks (seq_bench.failures) | Icarus bench, good and seven faulty parts, aborts, a second test | 0 | 0 |
 | unknown outputs after reset (seq_bench.x_outputs) | reset with the clock running, and in a test | 0 | 0 |
-| worst setup slack (flow.setup_slack_ns) | routed, slow 1.08 V 125 °C and fast 1.32 V −40 °C Liberty, 5 % derate, 50 MHz | 9.30 ns | ≥ 0 |
-| worst hold slack (flow.hold_slack_ns) | as above | 0.095 ns | ≥ 0 |
+| worst setup slack (flow.setup_slack_ns) | routed, slow 1.08 V 125 °C and fast 1.32 V −40 °C Liberty, 5 % derate, 50 MHz | 9.46 ns | ≥ 0 |
+| worst hold slack (flow.hold_slack_ns) | as above | 0.103 ns | ≥ 0 |
 | routing, antenna and electrical violations (flow.violations) | routed | 0 | 0 |
 
-The three flow rows come from `signoff sim signoff/cumreg.toml flow` on the sequencer with TEST_EN's fall
-qualified and SRC_CYCLES = 48. The flow has not yet been rerun with SRC_CYCLES = 76.
+The three flow rows come from the clean-clone run of this section, on the sequencer as it stands (TEST_EN
+qualified both ways, SRC_CYCLES = 76).
 
 The drawn core alone (`signoff run signoff/cr_ldo_core.toml`, its extracted netlist) regulates within −2.2
 to +1.5 mV at 0.5 and 1.5 mA, source-only and sink-only, at the three corners (core_dc.vout_err_mv). That
@@ -264,8 +264,7 @@ against a comparator offset σ of at most 4.6 mV (section 4). When TEST_EN falls
 has not yet settled from END's recovery, and it peaks at 0.593 V (ss_cold) before the converter restarts.
 Under the 1 mA load it is back within ±25 mV 0.11 to 0.25 µs after the fall, well inside the 1.2 µs that
 the row allows. Section 4's rows testmode.pass and testmode.vout_normal_err_mv come from the clean-clone
-run, whose sequencer had SRC_CYCLES = 48 and restored normal mode on the third clock edge after TEST_EN
-fell.
+run of section 4, on the same sequencer and deck, and equal the figures above.
 
 The planted fault sink_enable_net and each faulty part of the sequencer's bench read a word other than the
 good one, as the table below shows. The first row is a transistor run of the earlier test timing (testmode
@@ -311,7 +310,7 @@ four switching periods. Its figures in the `signoff run` of section 4 are given 
 | output resistance, model (model.model_rout_ohm) | 49.9 Ω | 78.5 Ω | 55.5 Ω |
 | output resistance, converter block run (model.blk_conv_rout_ohm) | 49.1 Ω | 54.0 Ω | 55.0 Ω |
 | efficiency at 1 mA and 1.2 V, model (model.model_eff_pct) | 64.2 % | 67.0 % | 56.9 % |
-| efficiency at 1 mA and 1.2 V, transistors (eff.eff_pct) | 65.6 % | 67.0 % | 57.7 % |
+| efficiency at 1 mA and 1.2 V, transistors (eff.eff_pct) | 65.3 % | 66.3 % | 58.1 % |
 | phase margin stopped, source / sink, model | 77.1 / 72.0° | 77.5 / 72.9° | 76.4 / 72.0° |
 | phase margin running, source / sink, model | 86.0 / 76.0° | 84.6 / 76.1° | 83.6 / 75.2° |
 
@@ -323,7 +322,7 @@ The model's phase margins are 4 to 7° above the loop benches' because it leaves
 At ss_cold it reads the transmission gates' resistance at 0.55 V and gives 78 Ω of output resistance
 against 54 Ω from the converter's own block run, while its efficiency and VOUT still agree. The locked
 ripple row of the load bench (section 4) takes the peak-to-peak of the whole 1 mA plateau, which still
-holds the settling after the load step, so it reads 3.4 / 2.8 / 3.8 mV against the 1.07 / 0.12 / 2.56 mV of
+holds the settling after the load step, so it reads 3.3 / 2.5 / 3.8 mV against the 1.07 / 0.12 / 2.56 mV of
 switching ripple that the model bench compares.
 
 A designer can run the model without a simulation from a parameter file that the model bench writes, for
@@ -359,9 +358,9 @@ row gates them.
 | decap gate leakage at ff_hot | 11 µA for 8.4 nF | 1 µA per 2 nF |
 | test-comparator offset σ at ff_hot | 4.3 mV (LO), 4.6 mV (HI) | 3 mV (the row's 6 mV holds) |
 | INV_N output pole at 0.25 mA, ss, −20 °C, 1.32 V | 29.6 MHz | 30 MHz |
-| one full-regulator transient | 5.2 min (psrr), up to 9.5 min (psrr_centre) | 4 min |
-| testmode and iq runs | 4.3 min alone, up to 7.5 min on two cores; iq 7.5 to 10 min | 4 min |
-| `.ci/run` restricted to two cores | 96 min, 185 CPU-minutes | 75 min |
+| one full-regulator transient | 4.6 min (psrr), up to 6.0 min (psrr_centre), on two cores | 4 min |
+| testmode and iq runs | up to 6.1 min (testmode) and 8.7 min (iq) on two cores | 4 min |
+| `.ci/run` restricted to two cores | 82 min, 160 CPU-minutes (cff3f7c) | 75 min |
 | efficiency away from 1 mA and 1.2 V, fixed strength | 16.6 % at 0.5 mA and 1.32 V (section 5) | 45 % from 0.5 to 1.5 mA |
 | CI on 8 cores | 41 min, 248 CPU-minutes (dce9e64) | 30 min and about 200 CPU-minutes |
 

@@ -107,8 +107,13 @@ totals are the ones that .ci/run prints, and they are given in the table below.
 | before | ccb9896 | 8 | 2316 s (38.6 min) | 200.4 min | both configurations SIGNOFF PASS |
 | two cores | b918b81 | 2 | 5785 s (96.4 min) | 185.4 min | cumreg SIGNOFF FAIL: sink_enable_net not counted as caught (note 68) |
 | eight cores | dce9e64 | 8 | 2444 s (40.7 min) | 248.2 min | both configurations SIGNOFF PASS (30 of 30 rows, 3 of 3 faults) |
+| two cores, this work | cff3f7c | 2 | 4945 s (82.4 min) | 160.4 min | both configurations SIGNOFF PASS (30 of 30 rows, 3 of 3 faults) |
 
-In the two-core run the spec check took 5326 s and the faults 409 s; in the eight-core run 1910 s and 480 s.
+In the two-core run of b918b81 the spec check took 5326 s and the faults 409 s; in the eight-core run 1910 s
+and 480 s; in the two-core run of cff3f7c 4596 s and 263 s. The last of these ran on this machine's cores 0
+and 1 with nothing else on them, in a clean clone with an empty HOME and the locked limits beside it. It is
+14 % shorter and used 13 % less CPU time than the two-core run of b918b81, and it is still 7 minutes over
+the 75 that CI aims at. No eight-core run of cff3f7c was made.
 Its first 20 minutes shared the machine with a faults-only check on two cores, which was stopped because it
 reruns the whole clean spec first. Eight runs side by side cost more CPU time than two (248 against 185
 CPU-minutes), as the runs share the memory. The same signed-off commit had taken
@@ -120,27 +125,35 @@ its runs' wall times, one ngspice thread a run). Runs share the machine's memory
 testmode runs also share them with the Icarus process that d_cosim starts, so a run there takes up to twice
 its time alone (testmode at tt alone: 4.3 min).
 
-| bench | runs | simulated before → now | sum before (8 cores, ccb9896) | sum now (2 cores, b918b81) |
-|---|---|---|---|---|
-| psrr_centre | 3 | 3.2 µs of cr_conv, then 9 → 7.5 µs | 28.0 min | 26.9 min |
-| testmode | 3 | 16.3 → 12.4 µs | 21.3 min | 19.7 min |
-| psrr | 3 | 9 → 7.5 µs | 22.4 min | 15.2 min |
-| load | 3 | 7.5 → 6 µs | 15.8 min | 12.1 min |
-| cmp_offset | 90 | an 11-step bisection | 12.4 min | 11.0 min |
-| step | 3 | 3.6 µs | 12.8 min | 11.0 min |
-| loop_src_sweep | 60 | 3 operating points and AC | 13.4 min | 10.2 min |
-| iq | 1 | 3.5 µs, gmin stepping skipped | 14.0 min | 10.1 min |
-| model | 3 | five block runs, then 2.5 µs | 11.6 min | 9.6 min |
-| eff | 4 | 3 µs | 8.1 min | 8.6 min |
-| startup_run | 3 | 5 → 4 µs | 12.9 min | 8.1 min |
-| loop_snk_sweep | 60 | 3 operating points and AC | 9.1 min | 7.5 min |
-| startup | 6 | 6 µs; 55 µs at a 2 → 10 ns ceiling | 15.2 min | 7.3 min |
-| ldo_dc | 60 | 2 operating points | 7.9 min | 6.3 min |
-| modes | 3 | 14.5 → 9.98 µs | 8.1 min | 5.4 min |
-| noload | 3 | 8 µs, converter stopped | 4.8 min | 5.3 min |
-| flow | 1 | the OpenROAD flow | 2.9 min | 1.8 min |
-| loop_src, loop_snk, seq_bench | 13 | | 0.9 min | 0.8 min |
-| all | 322 | | 221.8 min | 177.2 min |
+| bench | runs | simulated before → now | sum before (8 cores, ccb9896) | sum now (2 cores, b918b81) | now (2 cores, cff3f7c) |
+|---|---|---|---|---|---|
+| psrr_centre | 3 | 3.2 µs of cr_conv, then 9 → 7.5 µs | 28.0 min | 26.9 min | 17.7 min |
+| testmode | 3 | 16.3 → 12.4 µs | 21.3 min | 19.7 min | 16.0 min |
+| psrr | 3 | 9 → 7.5 µs | 22.4 min | 15.2 min | 13.5 min |
+| load | 3 | 7.5 → 6 µs | 15.8 min | 12.1 min | 11.7 min |
+| cmp_offset | 90 | an 11-step bisection | 12.4 min | 11.0 min | 10.9 min |
+| step | 3 | 3.6 µs | 12.8 min | 11.0 min | 7.4 min |
+| loop_src_sweep | 60 | 3 operating points and AC | 13.4 min | 10.2 min | 9.0 min |
+| iq | 1 | 3.5 µs, gmin stepping skipped | 14.0 min | 10.1 min | 8.7 min |
+| model | 3 | five block runs, then 2.5 µs | 11.6 min | 9.6 min | 8.6 min |
+| eff | 4 | 3 µs | 8.1 min | 8.6 min | 6.4 min |
+| startup_run | 3 | 5 → 4 µs | 12.9 min | 8.1 min | 8.9 min |
+| loop_snk_sweep | 60 | 3 operating points and AC | 9.1 min | 7.5 min | 8.1 min |
+| startup | 6 | 6 µs; 55 µs at a 2 → 10 ns ceiling | 15.2 min | 7.3 min | 6.6 min |
+| ldo_dc | 60 | 2 operating points | 7.9 min | 6.3 min | 6.5 min |
+| modes | 3 | 14.5 → 9.98 µs | 8.1 min | 5.4 min | 6.7 min |
+| noload | 3 | 8 µs, converter stopped | 4.8 min | 5.3 min | 3.9 min |
+| flow | 1 | the OpenROAD flow | 2.9 min | 1.8 min | 1.5 min |
+| loop_src, loop_snk, seq_bench | 13 | | 0.9 min | 0.8 min | 0.7 min |
+| all | 322 | | 221.8 min | 177.2 min | 152.8 min |
+
+In cff3f7c the runs simulate psrr 5.44 µs, psrr_centre 3.2 µs of cr_conv then 5.44 µs, testmode 12.96 µs,
+load 4.6 µs, step 3.3 µs, eff 2 µs and modes 10.94 µs (sections 5.2 and doc/testmode.md), and the column
+for cff3f7c is taken from that run's folders in the same way. The loop sweeps hardly moved, although the
+operating-point guess cut one run's analysis from 25.8 s to 0.6 s: at about 9 s a run, the fixed cost of
+each run (loading the kit's models, netlisting and the post script) now dominates them. The largest cost
+left is the three testmode and three psrr_centre runs (6 minutes each on two cores), and the rest is
+spread over benches of 4 to 11 minutes each.
 
 The faults took 609 s of wall time before, most of it three testmode runs for sink_enable_net. That fault
 now reruns ldo_dc's 60 short runs (about 6 CPU-minutes).

@@ -243,9 +243,8 @@ The flow (`make flow`, flow/run.py) takes cr_testseq through the kit's OpenROAD 
 corners, one at a time, with a 5 % derate, and counts routing DRC, antenna and slew, capacitance and
 fanout violations. The verdict inputs are constrained to change at least 1 ns after a clock edge, since
 they follow the strobe through the comparators. TEST_EN and RST_N are asynchronous and carry only a
-one-period bound. The last flow run (`signoff sim signoff/cumreg.toml flow`) was made on the sequencer with
-the qualified release but SRC_CYCLES = 48. It gave a worst setup slack of 9.298 ns, a worst hold slack of
-0.095 ns and no violations, and it has not yet been repeated with SRC_CYCLES = 76.
+one-period bound. The flow run of the clean-clone `.ci/run` of commit cff3f7c (restricted to two cores), on the sequencer
+as it stands, gave a worst setup slack of 9.46 ns, a worst hold slack of 0.103 ns and no violations.
 
 ## 6 Test on transistors
 
@@ -329,6 +328,5 @@ tester for 0.6 µs first puts the source device on. The input current is average
 which VOUT moves 0.12 mV between the window's first and last tenths. It reads 61.1 µA against the 80 µA
 limit, and 59.8 µA over the window's last 0.25 µs, where it is still settling. These figures come from the
 iq bench at tt (extracted LDO core, every other block its schematic) on the netlist of the sequencer with
-the qualified release and SRC_CYCLES = 48. END parks the same flip-flops at the same values with either
-count, and the iq bench has not been rerun with SRC_CYCLES = 76. The run took 20 min of one thread, with
-another run on the second core.
+the qualified release and SRC_CYCLES = 48, and the clean-clone run of commit cff3f7c on the present
+netlist read 61.104 µA. That run took 8.7 min of one thread, with another run on the second core.
