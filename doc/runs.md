@@ -296,6 +296,22 @@ ss_cold and ff_hot settle at 66.27 and 58.05 %, and the new tt run holds 65.25 t
 on (note 80). The efficiency average now also waits until the per-period input power moves by less than
 0.25 % a period, since a typed VOUT is settled before the converter's first periods are.
 
+The load and step decks start from a settled 0.5 mA state typed by supply (load) and by process (step,
+which runs at 1.166 V at every corner), with plateaus of 1.2, 2 and 1.4 µs (load) and the step at 1.2 µs
+of 3.3 µs (step). Their figures moved as given in the table below (the clean-clone run of cff3f7c against
+section 5.1's D). The 0.5 mA averages of the old decks had not settled (note 83), which moved the
+undershoots by up to 1.5 mV. The shorter 1.0 mA plateau reads its average 0.1 to 0.35 mV higher and its
+ripple 0.03 to 0.25 mV lower than a 2 µs plateau, since the ripple figure still holds part of the step's
+settling tail.
+
+| figure | before (tt / ss_cold / ff_hot) | now |
+|---|---|---|
+| load.vout_err_mv | −2.343 / −3.803 / +2.753 | −2.353 / −3.732 / +2.140 |
+| load.undershoot_mv | 13.422 / 5.937 / 5.367 | 12.669 / 7.170 / 4.741 |
+| load.ripple_mv | 3.432 / 2.779 / 3.805 | 3.271 / 2.544 / 3.773 |
+| load.overlap_ua | 1.919 / 0.897 / 3.368 | 1.755 / 0.876 / 2.795 |
+| step.undershoot_mv | 15.744 / 13.350 / 15.543 | 14.220 / 12.559 / 16.669 |
+
 The modes and testmode benches now start in a settled normal mode and enter SRC as the sequencer does,
 and SRC waits 76 cycles: modes simulates 10.94 µs instead of 9.98 µs and testmode 12.96 µs instead of
 12.4 µs. The iq run could not be shortened: ending at 3.0 µs instead of 3.5 µs, its post script refused
