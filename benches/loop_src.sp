@@ -3,6 +3,7 @@
 *-------------------------------------------------------------------------------
 * vinj breaks the loop between VOUT and FB; FB is a gate, so T = -v(vout)/v(fb) exactly.
 .param conv_en=0 src_en=1 snk_en=1
+.param op_src={iload} op_snk=0                       ; for the EA guess
 .include benches/top_bench.inc
 .include benches/stopped_op.inc
 

@@ -26,7 +26,7 @@ F_AC = 1e6                   # capacitances are read at 1 MHz
 POLE_CURRENTS = (0.25e-3, 0.5e-3, 1.0e-3, 1.5e-3, 2.0e-3)
 LOOP_CURRENTS = (0.5e-3, 1.5e-3)  # the loop rows' pass currents
 NOISE_BAND = (1e3, 100e6)
-T_STOP = 2.5e-6              # transistor run, from the model's steady state
+T_STOP = 1.5e-6              # transistor run from the model's state: ripple within 0.5 % of a 2.5 us run
 HOLD_WINDOWS = ((245e-9, 565e-9), (805e-9, 1125e-9))  # drive run: four periods at each held VOUT
 GATES = ("p1", "p2", "p1b", "p2b")
 # plate levels around each gate's edges: phase 1 (top at VIN, bottom at VOUT), phase 2 (VOUT, 0)
@@ -564,11 +564,7 @@ def tran_figures(folder, vdd):
            "isrc_ma": M.average(t, w["imp"], t0, t_end) * 1e3,
            "isnk_ma": M.average(t, w["imn"], t0, t_end) * 1e3}
     if abs(vdd - EFF_VIN) < 1e-9:
-        a, b, _ = post.settled_average(t, w["vout"], float(t[0]), t_end)
-        p_out = M.average(t, w["vout"] * w["iload"], a, b)
-        p_in = M.average(t, w["vin"] * w["iin"], a, b)
-        if not (p_in > 0 and p_out > 0):
-            raise M.MeasureError("tran: powers are not positive")
+        p_out, p_in = post.settled_powers(t, w["vout"], w["iload"], w["vin"], w["iin"])
         out["eff_pct"] = 100 * p_out / p_in
     return out
 

@@ -116,16 +116,14 @@ def ldo_dc(d):
     print(f"vout_err_mv = {M.worst_error([w['src_mv'][0], w['snk_mv'][0]], 0.0):.4f}")
 
 
-def eff(d, power_drift=2.5e-3):
-    """Output over input power, averaged from where VOUT and the input power have both settled:
+def settled_powers(t, vout, iload, vin, iin, power_drift=2.5e-3):
+    """Output and input power averaged from where VOUT and the input power have both settled:
     per-period averages of the input power moving by less than power_drift of their mean. A run
     from a typed state holds VOUT at once while the converter's first periods still draw extra
     charge."""
-    w = M.read_wrdata(os.path.join(d, "eff.txt"), ["vout", "iload", "vin", "iin"])
-    t = w["t"]
     t0, t1 = float(t[0]), float(t[-1])
-    p_in_t = w["vin"] * w["iin"]
-    a_v, _, _ = settled_average(t, w["vout"], t0, t1)
+    p_in_t = vin * iin
+    a_v, _, _ = settled_average(t, vout, t0, t1)
     scale = abs(M.average(t, p_in_t, t0, t1))
     a_p = M.settled_start(t, p_in_t, t0, t1, PERIOD, drift=power_drift * scale)
     a = max(a_v, a_p)
@@ -133,16 +131,23 @@ def eff(d, power_drift=2.5e-3):
     if n < 4:
         raise M.MeasureError(f"only {n} periods with VOUT and the input power settled, need 4")
     b = a + n * PERIOD
-    p_out = M.average(t, w["vout"] * w["iload"], a, b)
+    p_out = M.average(t, vout * iload, a, b)
     p_in = M.average(t, p_in_t, a, b)
     if p_in <= 0 or p_out <= 0:
         raise M.MeasureError(f"powers must be positive: P_in {p_in:.4g} W, P_out {p_out:.4g} W")
+    return p_out, p_in
+
+
+def eff(d):
+    """Output over input power, both settled (settled_powers)."""
+    w = M.read_wrdata(os.path.join(d, "eff.txt"), ["vout", "iload", "vin", "iin"])
+    p_out, p_in = settled_powers(w["t"], w["vout"], w["iload"], w["vin"], w["iin"])
     print(f"pout_uw = {p_out * 1e6:.3f}")
     print(f"pin_uw = {p_in * 1e6:.3f}")
     print(f"eff_pct = {100 * p_out / p_in:.3f}")
 
 
-def psrr(d, t_on, f_tone=1e6, skip=1e-6, window=2e-6, settle_window=12 * PERIOD, drift=0.24e-3):
+def psrr(d, t_on, f_tone=1e6, skip=1e-6, window=2e-6, settle_window=6 * PERIOD, drift=0.12e-3):
     w = M.read_wrdata(os.path.join(d, "psrr.txt"), ["vout", "vin", "vsrc"])
     t, v = w["t"], w["vout"]
     # the tone must start where this script is told: the source is still before t_on, toned after

@@ -9,7 +9,10 @@ from measure import waveform as M
 from measure.runner import check_netlist, environment, ngspice
 
 PSRR_DECK = "benches/psrr.sp"
-T_ON = 2.44e-6                   # the psrr deck's tone start; post.psrr checks it
+# The tone starts later than in the psrr bench: in the dead zone VOUT settles through Rout and
+# the decap alone, and at ff_hot the converter's first periods leave it moving 0.4 mV between
+# the two 0.48 us averages before 1.04 us (note 89). post.psrr checks the start.
+T_ON = 1.84e-6
 
 
 def thevenin_deck(header, netlist, vdd):
@@ -52,6 +55,7 @@ def psrr_deck(header, netlist, vin):
 .include {netlist}
 .param vdd={vin:.5f}
 .include {PSRR_DECK}
+.param t_on={T_ON}
 .end
 """
 

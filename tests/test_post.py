@@ -250,7 +250,7 @@ def test_psrr_known_rejection_and_tone_checks(tmp_path):
 @pytest.mark.parametrize("slope,settled", [(0.2e3, True), (-0.2e3, True), (0.3e3, False), (-0.3e3, False),
                                            (0.67e3, False)])
 def test_psrr_settle_rule_is_a_slope_of_a_quarter_mv_per_us(tmp_path, slope, settled):
-    # VOUT drifting at `slope` V/s until the tone: the two 0.96 us averages differ by slope * 0.96 us
+    # VOUT drifting at `slope` V/s until the tone: the two 0.48 us averages differ by slope * 0.48 us
     t = np.arange(0, 7.5e-6 + 1e-13, 0.5e-9)
     tone = np.where(t >= 4.5e-6, np.sin(2 * math.pi * 1e6 * (t - 4.5e-6)), 0.0)
     vsrc = 1.2 + 0.02 * tone

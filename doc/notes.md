@@ -397,3 +397,43 @@ signoff/cumreg.toml BENCH --corner C`, or a scratch deck where named).
     deck, 5 us from a guessed state, stopped at 4.02 us). Cause: not found, as in notes 61 and 63. The
     state was taken over the 0.96 us before 3.84 us, where it had settled, and the step deck ran to its
     end from the typed state at every corner. Fix: none needed yet.
+
+## Operating-point guesses and shorter tones (third pass on CI's cost)
+
+86. **The loop sweeps and ldo_dc spent their time in source stepping, not in a fixed cost a run**
+    (clean-clone run of cff3f7c: source stepping in 10 of 20 loop_src_sweep, 7 of 20 loop_snk_sweep and
+    18 of 20 ldo_dc runs at ss_cold, and in 2 runs at tt). Runs that converged at once took about 2 s,
+    the others up to 26 s; loading the kit's models takes 0.2 s. Cause: the guess left out the Johnson
+    counter's parked flip-flops, which are bistable; in loop_src_sweep's ss_cold sample 2 Newton failed
+    from the guess and source stepping took 3,567 iterations (11.3 s). Fix: benches/stopped_op.inc types
+    the parked counter (enable latch low, both flip-flops reset, clock gated off). The same operating
+    point then took 14 iterations.
+87. **The 1.5 mA source points and every sink point at ss_cold still failed Newton** (loop sweeps with
+    the counter typed: 6 of 20 loop_src_sweep runs at 1.5 mA). Cause: ngspice starts every operating
+    point from the nodesets, not from the last solution, and EA was guessed at its 0.25 mA source level
+    (0.539 V) while it settles at 0.634 V at 1.5 mA and 0.37-0.44 V on the sink side. Fix: EA is guessed
+    from the load, a + b * I by process and side, and each sweep sets its load with alterparam and reset.
+    reset reloads the circuit. The mismatch draws stay the same, since all 120 sweep runs at the three
+    corners give margins within 0.043 deg and crossovers within 0.5 % of cff3f7c's, sample by sample.
+88. **ldo_dc went to gmin stepping in every run at tt and ff_hot** (first run with the guess). Cause:
+    the bias and OTA levels were typed from ss_cold at 1.08 V; VBP sits 0.16 V (tt) and 0.33 V (ff_hot)
+    higher at the corners' supplies. Fix: VBP is typed from VIN, and the bias, OTA and comparator tail
+    levels by process. None of the 180 mismatch runs or 12 loop runs at the three corners steps now.
+    gmin and source stepping had also left the test comparator's B latch at its metastable point
+    (QB = QBB = 0.53 V) in some runs, which the loop figures do not see.
+89. **psrr_centre at ff_hot was not settled before a tone at 1.04 µs** (0.398 mV between the two
+    0.48 µs averages against 0.12 mV), while psrr ran at every corner with the tone there. Cause: at the
+    centre VIN neither pass device conducts, so VOUT settles from the converter's first periods through
+    Rout and the decap alone (about 0.5 µs), and it rose 0.7 mV in the first 160 ns. Fix: psrr_centre
+    sets its own tone start, 1.84 µs, where the ff_hot averages differ by 0.057 mV.
+90. **A psrr_centre run with shorter Thevenin plateaus stopped with the time step too small at VIN**
+    (plateaus of 1.0 and 1.2 µs instead of 1.6 µs, tt: the centre VIN moved from 1.20160 to 1.20155 V
+    and the run stopped at 2.68 µs, 0.84 µs into the tone, as in notes 61 and 78). The stop falls on a
+    clock edge, after the step had been cut to ngspice's floor (1e-11 of the 1 ns ceiling) and Newton
+    still failed there. The same deck ran past it with Sparse instead of KLU or with rshunt = 1e12,
+    and failed again with itl4 = 40, so it is not the iteration limit. Cause: not found. Fix: the
+    plateaus stay at 1.6 µs, whose centre VIN ran at every corner with the tone at 1.84 µs.
+91. **The model bench's transistor efficiency read 0.5 points low** (tt, 2.5 µs: 64.76 % against the
+    eff bench's 65.26 %). Cause: its average began where VOUT had settled, at the run's start, while the
+    converter's first periods drew about 20 % more input power, as in note 80. Fix: the model bench
+    takes its powers with the eff bench's rule (post.settled_powers), and reads 65.33 % from a 1.5 µs run.
