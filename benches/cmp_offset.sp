@@ -9,7 +9,7 @@
 * +1 puts every first strobe at the bottom or top of the span instead.
 .param vcm      = 0.55                  ; FB, the window's centre
 .param span     = 40m                   ; +/- about the centre
-.param nstep    = 9                     ; 80 mV / 2^9 = 0.16 mV, against sigmas of 1.5-4.6 mV
+.param nstep    = 9                     ; 80 mV / 2^9 = 0.16 mV, against sigmas of 0.9-4.6 mV
 .param half     = {pow(2, nstep - 1)}
 .param q        = {span / half}         ; level step
 .param approach = 0

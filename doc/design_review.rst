@@ -452,15 +452,17 @@ tt,ss_cold,ff_hot`` on the extracted LDO core with every other block as its sche
      - CI on two cores took 96 minutes and 185 CPU-minutes, over its 75-minute aim.
      - high
      - Gear with KLU chosen by a convergence comparison at three corners (trapezoidal integration
-       fails it on the pass devices' overlap and efficiency). The loop and ldo_dc benches start their
-       operating points from a typed guess. psrr, psrr_centre and eff start from a settled state typed
-       per process and supply, so the tone starts at 2.44 µs and the efficiency run lasts 2 µs. The
-       efficiency average now also waits for the input power to settle. The load and step decks start
-       from a settled 0.5 mA state. Open: the two-core clean-clone run of cff3f7c took 82 minutes and
-       160 CPU-minutes, 14 % less wall time than before and still over 75, so ci_cost stays in
-       signoff/pending.
-     - The method comparison (doc/runs.md section 5.1) and the two-core clean-clone run of cff3f7c,
-       SIGNOFF PASS for both configurations (section 5).
+       fails it on the pass devices' overlap and efficiency). psrr, psrr_centre and eff start from a
+       settled state typed per process and supply, and the efficiency average waits for the input power
+       to settle. The load and step decks start from a settled 0.5 mA state. The two-core clean-clone
+       run of cff3f7c still took 82 minutes. Third pass: the loop and ldo_dc operating points converge
+       at once from a guess that types the Johnson counter's parked flip-flops, guesses EA from the load
+       and types the bias levels by process (notes 86 to 88); the psrr tone starts at 1.04 µs and
+       psrr_centre's at 1.84 µs; the comparator bisection takes 9 steps; the model bench's transistor
+       run lasts 1.5 µs.
+     - The method comparison (doc/runs.md section 5.1) and the two-core clean-clone run of 5ccf5a4:
+       3617 s (60 minutes) and 116 CPU-minutes, SIGNOFF PASS for both configurations, none of its 192
+       loop and ldo_dc runs stepping (sections 5 and 5.3).
    * - U5
      - doc/testmode.md and benches/iq.sp spoke of 708 and 705 cycles and a 14 µs sequence.
      - low

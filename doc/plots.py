@@ -113,10 +113,14 @@ def plot_eff(records, label):
 
 
 #---- Rejection -----------------------------------------------------------------
-def plot_psrr(run, label, t_on=6e-6):
+def plot_psrr(run, label):
     w = M.read_wrdata(os.path.join(run, "psrr.txt"), ["vout", "vin", "vsrc"])
     t = w["t"]
-    keep = t > t_on - 1e-6
+    # from 1 us before the tone, which starts where the supply source first leaves its level
+    moving = abs(w["vsrc"] - w["vsrc"][0]) > 1e-4
+    if not moving.any():
+        raise M.MeasureError(f"no tone on the supply source in {run}/psrr.txt")
+    keep = t > t[moving.argmax()] - 1e-6
     fig, (a1, a2) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 3.8), dpi=100)
     a1.plot(t[keep] * 1e6, w["vin"][keep] * 1e3, lw=0.6, color="k")
     a1.set_ylabel("VIN (mV)")

@@ -31,7 +31,7 @@ datasheet is doc/datasheet.md.
 ## Results
 
 The figures below come from the `signoff run signoff/cumreg.toml` of `.ci/run` on a clean clone of commit
-cff3f7c restricted to two cores (the benches, decks and logic are the same in the commits after it). The
+5ccf5a4 restricted to two cores (the benches, decks and logic are the same in the commits after it). The
 LDO core is its extracted layout and every other block its schematic. Corners are tt (1.2 V, 27 °C), ss_cold
 (ss, 1.08 V, −20 °C) and ff_hot (ff, 1.32 V, 85 °C).
 
@@ -45,25 +45,26 @@ LDO core is its extracted layout and every other block its schematic. Corners ar
 | — at the VIN that centres VOUT in the dead zone (psrr_centre.psrr_db, project row) | ≥ 12 dB | 15.3 | 16.2 | 16.6 |
 | Efficiency at 1 mA, VIN 1.2 V (eff.eff_pct) | ≥ 45 % (stretch 60 % at tt) | 65.3 | 66.3 | 58.1 |
 | Input current, no load, converter stopped, on cr_ip (iq.iin_ua) | ≤ 80 µA at tt | 61.1 | | |
-| Test-comparator offset σ, 30 samples, LO / HI (cmp_offset, schematic) | ≤ 6 mV | 2.05 / 1.93 | 1.20 / 0.95 | 4.27 / 4.62 |
-| Model's ripple against the transistors (model.ripple_err_pct) | within 25 % | 0.05 | 10.8 | 12.9 |
+| Test-comparator offset σ, 30 samples, LO / HI (cmp_offset, schematic) | ≤ 6 mV | 2.03 / 1.94 | 1.20 / 0.94 | 4.26 / 4.63 |
+| Model's ripple against the transistors (model.ripple_err_pct) | within 25 % | 0.11 | 10.3 | 12.9 |
 | Phase margin, source / sink, converter stopped (loop_src, loop_snk) | ≥ 45° | 71.7 / 65.8 | 73.4 / 68.3 | 70.8 / 65.5 |
-| — 0.25 to 1.5 mA, 20 mismatch samples (loop_*_sweep, project rows) | ≥ 45° | 69.2 / 57.4 | 71.6 / 56.3 | 68.4 / 60.2 |
+| — 0.25 to 1.5 mA, 20 mismatch samples (loop_*_sweep, project rows) | ≥ 45° | 69.2 / 57.4 | 71.6 / 56.4 | 68.4 / 60.2 |
 | Start-up, 1 µs and 50 µs ramps (startup.t_settle_us) | ≤ 20 µs | 0.36 | 0.00 | 0.46 |
 | Production test on cr_ip, sequencer co-simulated (testmode.pass) | 1 | 1 | 1 | 1 |
 | — output at 1 mA after the test ends (testmode.vout_normal_err_mv, project row) | ±25 mV | +2.7 | +3.1 | +8.1 |
 | Sequencer bench failures, unknown outputs after reset (seq_bench) | 0, 0 | 0, 0 | | |
 | Sequencer layout: setup / hold slack (ns), violations (flow) | ≥ 0, ≥ 0, 0 | 9.46 / 0.103, 0 | | |
 
-The other project rows (the sink-edge undershoot, start-up with the converter running, no-load quiet
-output, the test-mode states on cr_top and the output after the test ends) are met at every corner too
-(doc/datasheet.md sections 4 and 6). That run ended SIGNOFF PASS for both configurations, with 30 of 30
-rows and 3 of 3 faults. On two cores it took 4945 s (82 minutes) and 160 CPU-minutes, against 5785 s and
-185 CPU-minutes for the two-core run of b918b81 before this work. It is inside CI's limit of 120 minutes
-and over the 75 that CI aims at. No eight-core run of cff3f7c was made (doc/runs.md section 5). The drawn
-core alone (`signoff run signoff/cr_ldo_core.toml`) ends SIGNOFF PASS.
+The other project rows (the sink-edge undershoot, start-up with the converter running, no-load quiet output,
+the test-mode states on cr_top and the output after the test ends) are met at every corner too
+(doc/datasheet.md sections 4 and 6). That run ended SIGNOFF PASS for both configurations, with 30 of 30 rows
+and 3 of 3 faults. On two cores (`taskset -c 0,1`, nothing else on those cores) it took 3617 s (60 minutes)
+and 116 CPU-minutes, within the 75 minutes that CI aims at. The two-core runs before it took 4945 s and 160
+CPU-minutes (cff3f7c) and 5785 s and 185 CPU-minutes (b918b81). On eight cores a clean clone of the same
+commit took 1083 s (18 minutes) and 122 CPU-minutes (doc/runs.md section 5). The drawn core alone (`signoff
+run signoff/cr_ldo_core.toml`) ends SIGNOFF PASS.
 
-CI prints signoff/pending, which holds the budgets of the design that no row gates, the CI time, and the
+CI prints signoff/pending, which holds the budgets of the design that no row gates and the
 efficiency away from 1 mA and 1.2 V that the next step addresses (doc/datasheet.md section 9).
 
 ![load step at tt](doc/load_tt.png)

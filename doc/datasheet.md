@@ -75,7 +75,7 @@ capacitors) and ff_hot (ff, 1.32 V, 85 °C, best-case resistors and capacitors).
 ## 4 Electrical characteristics
 
 The figures in this section come from the `signoff run signoff/cumreg.toml` of `.ci/run` on a clean clone
-of commit cff3f7c restricted to two cores, in which the LDO core is its extracted layout and every other block its schematic. Each figure names its bench and figure (bench.figure); the benches and their
+of commit 5ccf5a4 restricted to two cores, in which the LDO core is its extracted layout and every other block its schematic. Each figure names its bench and figure (bench.figure); the benches and their
 windows are described in doc/testmode.md, doc/sizing.md and the decks under benches/. Rows marked
 "project" are the design's own rows beyond the specification.
 
@@ -109,19 +109,19 @@ The loop is broken between VOUT and FB by a series AC source.
 | phase margin, source (loop_src.pm_deg) | 0.5 and 1.5 mA | 71.7° | 73.4° | 70.8° | ≥ 45° |
 | phase margin, sink (loop_snk.pm_deg) | 0.5 and 1.5 mA sourced | 65.8° | 68.3° | 65.5° | ≥ 45° |
 | source, 20 mismatch samples (loop_src_sweep.pm_deg, project) | 0.25, 0.5, 1.5 mA | 69.2° | 71.6° | 68.4° | ≥ 45° |
-| sink, 20 mismatch samples (loop_snk_sweep.pm_deg, project) | 0.25, 0.5, 1.5 mA | 57.4° | 56.3° | 60.2° | ≥ 45° |
+| sink, 20 mismatch samples (loop_snk_sweep.pm_deg, project) | 0.25, 0.5, 1.5 mA | 57.4° | 56.4° | 60.2° | ≥ 45° |
 
 The quiescent current, the test comparator and the test mode are given in the table below.
 
 | parameter (bench.figure) | conditions | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|
 | input current (iq.iin_ua) | cr_ip, no load, converter stopped, sequencer in END as kit-cell transistors, clock running | 61.1 µA | | | ≤ 80 µA at tt |
-| comparator offset σ, ABOVE_LO side (cmp_offset.offset_mv) | 30 mismatch samples, schematic | 2.05 mV | 1.20 mV | 4.27 mV | ≤ 6 mV |
-| comparator offset σ, BELOW_HI side (cmp_offset.offset_hi_mv, project) | 30 mismatch samples, schematic | 1.93 mV | 0.95 mV | 4.62 mV | ≤ 6 mV |
+| comparator offset σ, ABOVE_LO side (cmp_offset.offset_mv) | 30 mismatch samples, schematic | 2.03 mV | 1.20 mV | 4.26 mV | ≤ 6 mV |
+| comparator offset σ, BELOW_HI side (cmp_offset.offset_hi_mv, project) | 30 mismatch samples, schematic | 1.94 mV | 0.94 mV | 4.63 mV | ≤ 6 mV |
 | test mode on cr_ip (testmode.pass) | sequencer co-simulated, section 6 | 1 | 1 | 1 | 1 |
 | test-mode states on cr_top (modes.word_ok, project) | enables from the bench | 1 | 1 | 1 | 1 |
 | output at 1 mA after the test ends (testmode.vout_normal_err_mv, project) | section 6 | +2.7 mV | +3.1 mV | +8.1 mV | ±25 mV |
-| model's ripple against the transistors (model.ripple_err_pct) | 1 mA, four phases, section 7 | 0.05 % | 10.8 % | 12.9 % | within 25 % |
+| model's ripple against the transistors (model.ripple_err_pct) | 1 mA, four phases, section 7 | 0.11 % | 10.3 % | 12.9 % | within 25 % |
 
 The sequencer's figures do not depend on a transistor corner and are given in the table below.
 
@@ -299,14 +299,14 @@ The model bench (`model`, a command bench of signoff/cumreg.toml) takes every pa
 runs at the corner it runs at: the converter cell (Cfly, plate fractions, switch resistances), a drive run
 (dead time, driver skew, gate charge, control current), the output node (C_node and its leakage), the LDO
 core (gain, thresholds, pass-device transfer, gm1, R_z, C_c) and the inverter poles. It then runs cr_top
-for 2.5 µs at 1 mA with four phases and compares the model's ripple with the transistors' over the last
+for 1.5 µs at 1 mA with four phases and compares the model's ripple with the transistors' over the last
 four switching periods. Its figures in the `signoff run` of section 4 are given in the table below.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | ripple, model (model.model_ripple_mv) | 1.065 mV | 0.103 mV | 2.888 mV |
-| ripple, transistors over the last four periods (model.tran_ripple_mv) | 1.066 mV | 0.116 mV | 2.559 mV |
-| ripple error (model.ripple_err_pct) | 0.05 % | 10.8 % | 12.9 % |
+| ripple, transistors over the last four periods (model.tran_ripple_mv) | 1.066 mV | 0.115 mV | 2.559 mV |
+| ripple error (model.ripple_err_pct) | 0.11 % | 10.3 % | 12.9 % |
 | output resistance, model (model.model_rout_ohm) | 49.9 Ω | 78.5 Ω | 55.5 Ω |
 | output resistance, converter block run (model.blk_conv_rout_ohm) | 49.1 Ω | 54.0 Ω | 55.0 Ω |
 | efficiency at 1 mA and 1.2 V, model (model.model_eff_pct) | 64.2 % | 67.0 % | 56.9 % |
@@ -358,11 +358,9 @@ row gates them.
 | decap gate leakage at ff_hot | 11 µA for 8.4 nF | 1 µA per 2 nF |
 | test-comparator offset σ at ff_hot | 4.3 mV (LO), 4.6 mV (HI) | 3 mV (the row's 6 mV holds) |
 | INV_N output pole at 0.25 mA, ss, −20 °C, 1.32 V | 29.6 MHz | 30 MHz |
-| one full-regulator transient | 4.6 min (psrr), up to 6.0 min (psrr_centre), on two cores | 4 min |
-| testmode and iq runs | up to 6.1 min (testmode) and 8.7 min (iq) on two cores | 4 min |
-| `.ci/run` restricted to two cores | 82 min, 160 CPU-minutes (cff3f7c) | 75 min |
+| one full-regulator transient | 2.9 min (psrr), up to 4.7 min (psrr_centre), on two cores (5ccf5a4) | 4 min |
+| testmode and iq runs | up to 4.9 min (testmode) and 7.2 min (iq) on two cores (5ccf5a4) | 4 min |
 | efficiency away from 1 mA and 1.2 V, fixed strength | 16.6 % at 0.5 mA and 1.32 V (section 5) | 45 % from 0.5 to 1.5 mA |
-| CI on 8 cores | 41 min, 248 CPU-minutes (dce9e64) | 30 min and about 200 CPU-minutes |
 
 The test comparator is not drawn, so its rows simulate its schematic. The sequencer is placed and routed
 by the flow, but its runs in ngspice use its RTL (testmode) and its kit-cell netlist without wires (iq). Load-aware phase gating, which would lift the light-load efficiency, is later work, and

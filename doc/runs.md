@@ -107,7 +107,10 @@ totals are the ones that .ci/run prints, and they are given in the table below.
 | before | ccb9896 | 8 | 2316 s (38.6 min) | 200.4 min | both configurations SIGNOFF PASS |
 | two cores | b918b81 | 2 | 5785 s (96.4 min) | 185.4 min | cumreg SIGNOFF FAIL: sink_enable_net not counted as caught (note 68) |
 | eight cores | dce9e64 | 8 | 2444 s (40.7 min) | 248.2 min | both configurations SIGNOFF PASS (30 of 30 rows, 3 of 3 faults) |
-| two cores, this work | cff3f7c | 2 | 4945 s (82.4 min) | 160.4 min | both configurations SIGNOFF PASS (30 of 30 rows, 3 of 3 faults) |
+| two cores, second pass | cff3f7c | 2 | 4945 s (82.4 min) | 160.4 min | both configurations SIGNOFF PASS (30 of 30 rows, 3 of 3 faults) |
+| CI's own run of the landing | abed7ee | not printed | 1340 s (22.3 min) | not printed | passed (CI's record gives its wall time only) |
+| two cores, third pass | 5ccf5a4 | 2 | 3617 s (60.3 min) | 116.3 min | both configurations SIGNOFF PASS (30 of 30 rows, 3 of 3 faults) |
+| eight cores, third pass | 5ccf5a4 | 8 | 1083 s (18.1 min) | 121.6 min | both configurations SIGNOFF PASS (30 of 30 rows, 3 of 3 faults) |
 
 In the two-core run of b918b81 the spec check took 5326 s and the faults 409 s; in the eight-core run 1910 s
 and 480 s; in the two-core run of cff3f7c 4596 s and 263 s. The last of these ran on this machine's cores 0
@@ -125,35 +128,35 @@ its runs' wall times, one ngspice thread a run). Runs share the machine's memory
 testmode runs also share them with the Icarus process that d_cosim starts, so a run there takes up to twice
 its time alone (testmode at tt alone: 4.3 min).
 
-| bench | runs | simulated before → now | sum before (8 cores, ccb9896) | sum now (2 cores, b918b81) | now (2 cores, cff3f7c) |
-|---|---|---|---|---|---|
-| psrr_centre | 3 | 3.2 µs of cr_conv, then 9 → 7.5 µs | 28.0 min | 26.9 min | 17.7 min |
-| testmode | 3 | 16.3 → 12.4 µs | 21.3 min | 19.7 min | 16.0 min |
-| psrr | 3 | 9 → 7.5 µs | 22.4 min | 15.2 min | 13.5 min |
-| load | 3 | 7.5 → 6 µs | 15.8 min | 12.1 min | 11.7 min |
-| cmp_offset | 90 | an 11-step bisection | 12.4 min | 11.0 min | 10.9 min |
-| step | 3 | 3.6 µs | 12.8 min | 11.0 min | 7.4 min |
-| loop_src_sweep | 60 | 3 operating points and AC | 13.4 min | 10.2 min | 9.0 min |
-| iq | 1 | 3.5 µs, gmin stepping skipped | 14.0 min | 10.1 min | 8.7 min |
-| model | 3 | five block runs, then 2.5 µs | 11.6 min | 9.6 min | 8.6 min |
-| eff | 4 | 3 µs | 8.1 min | 8.6 min | 6.4 min |
-| startup_run | 3 | 5 → 4 µs | 12.9 min | 8.1 min | 8.9 min |
-| loop_snk_sweep | 60 | 3 operating points and AC | 9.1 min | 7.5 min | 8.1 min |
-| startup | 6 | 6 µs; 55 µs at a 2 → 10 ns ceiling | 15.2 min | 7.3 min | 6.6 min |
-| ldo_dc | 60 | 2 operating points | 7.9 min | 6.3 min | 6.5 min |
-| modes | 3 | 14.5 → 9.98 µs | 8.1 min | 5.4 min | 6.7 min |
-| noload | 3 | 8 µs, converter stopped | 4.8 min | 5.3 min | 3.9 min |
-| flow | 1 | the OpenROAD flow | 2.9 min | 1.8 min | 1.5 min |
-| loop_src, loop_snk, seq_bench | 13 | | 0.9 min | 0.8 min | 0.7 min |
-| all | 322 | | 221.8 min | 177.2 min | 152.8 min |
+| bench | runs | simulated before → now | sum before (8 cores, ccb9896) | sum now (2 cores, b918b81) | now (2 cores, cff3f7c) | third pass (2 cores, 5ccf5a4) |
+|---|---|---|---|---|---|---|
+| psrr_centre | 3 | 3.2 µs of cr_conv, then 9 → 7.5 µs | 28.0 min | 26.9 min | 17.7 min | 13.4 min |
+| testmode | 3 | 16.3 → 12.4 µs | 21.3 min | 19.7 min | 16.0 min | 13.6 min |
+| psrr | 3 | 9 → 7.5 µs | 22.4 min | 15.2 min | 13.5 min | 8.4 min |
+| load | 3 | 7.5 → 6 µs | 15.8 min | 12.1 min | 11.7 min | 9.5 min |
+| cmp_offset | 90 | an 11-step bisection | 12.4 min | 11.0 min | 10.9 min | 8.2 min |
+| step | 3 | 3.6 µs | 12.8 min | 11.0 min | 7.4 min | 6.9 min |
+| loop_src_sweep | 60 | 3 operating points and AC | 13.4 min | 10.2 min | 9.0 min | 3.6 min |
+| iq | 1 | 3.5 µs, gmin stepping skipped | 14.0 min | 10.1 min | 8.7 min | 7.2 min |
+| model | 3 | five block runs, then 2.5 µs | 11.6 min | 9.6 min | 8.6 min | 5.0 min |
+| eff | 4 | 3 µs | 8.1 min | 8.6 min | 6.4 min | 5.4 min |
+| startup_run | 3 | 5 → 4 µs | 12.9 min | 8.1 min | 8.9 min | 7.2 min |
+| loop_snk_sweep | 60 | 3 operating points and AC | 9.1 min | 7.5 min | 8.1 min | 3.8 min |
+| startup | 6 | 6 µs; 55 µs at a 2 → 10 ns ceiling | 15.2 min | 7.3 min | 6.6 min | 5.1 min |
+| ldo_dc | 60 | 2 operating points | 7.9 min | 6.3 min | 6.5 min | 2.1 min |
+| modes | 3 | 14.5 → 9.98 µs | 8.1 min | 5.4 min | 6.7 min | 5.4 min |
+| noload | 3 | 8 µs, converter stopped | 4.8 min | 5.3 min | 3.9 min | 3.3 min |
+| flow | 1 | the OpenROAD flow | 2.9 min | 1.8 min | 1.5 min | 1.4 min |
+| loop_src, loop_snk, seq_bench | 13 | | 0.9 min | 0.8 min | 0.7 min | 0.2 min |
+| all | 322 | | 221.8 min | 177.2 min | 152.8 min | 109.8 min |
 
 In cff3f7c the runs simulate psrr 5.44 µs, psrr_centre 3.2 µs of cr_conv then 5.44 µs, testmode 12.96 µs,
 load 4.6 µs, step 3.3 µs, eff 2 µs and modes 10.94 µs (sections 5.2 and doc/testmode.md), and the column
 for cff3f7c is taken from that run's folders in the same way. The loop sweeps hardly moved, although the
-operating-point guess cut one run's analysis from 25.8 s to 0.6 s: at about 9 s a run, the fixed cost of
-each run (loading the kit's models, netlisting and the post script) now dominates them. The largest cost
-left is the three testmode and three psrr_centre runs (6 minutes each on two cores), and the rest is
-spread over benches of 4 to 11 minutes each.
+operating-point guess cut one run's analysis from 25.8 s to 0.6 s. At about 9 s a run this was read as
+the fixed cost of each run, which was wrong: section 5.3 found that many runs still went to source
+stepping, and that a run which converges at once takes about 2 s. The third pass (section 5.3) simulates
+psrr 4.04 µs, psrr_centre 3.2 µs of cr_conv then 4.84 µs, and the model bench's transistor run 1.5 µs.
 
 The faults took 609 s of wall time before, most of it three testmode runs for sink_enable_net. That fault
 now reruns ldo_dc's 60 short runs (about 6 CPU-minutes).
@@ -316,3 +319,63 @@ The modes and testmode benches now start in a settled normal mode and enter SRC 
 and SRC waits 76 cycles: modes simulates 10.94 µs instead of 9.98 µs and testmode 12.96 µs instead of
 12.4 µs. The iq run could not be shortened: ending at 3.0 µs instead of 3.5 µs, its post script refused
 the window because VOUT moved 0.785 mV across it (build/sim/iq30).
+
+### 5.3 Third pass: operating points that converge at once, earlier tones
+
+The clean-clone run of cff3f7c left the loop sweeps and ldo_dc at 24 CPU-minutes for 180 runs of two
+operating points or three, about 8 s a run. Its run folders show where the time went: a run whose
+operating points converge at once takes about 2 s, and loading the kit's models 0.2 s of it, while 35 of
+the 60 sweep and ldo_dc runs at ss_cold (and 2 at tt) went through both gmin methods into source stepping,
+which took up to 26 s (note 86). Section 5's
+reading of the loop sweeps as a fixed cost a run was wrong. The guess of benches/stopped_op.inc now types
+the Johnson counter's parked flip-flops, guesses EA from the load that each operating point carries
+(alterparam and reset in the sweeps), and types the bias, OTA and comparator levels by process (notes 86
+to 88). None of the 192 runs of loop_src_sweep, loop_snk_sweep, loop_src, loop_snk and ldo_dc stepped,
+first in a three-corner check on eight cores (build/sim/fin_loop_*, fin_loop1 and eb_ldo_dc_* of the
+working tree) and then in the clean-clone run of 5ccf5a4. Their figures in that run moved as given in the
+table below against the clean-clone run of cff3f7c, sample by sample. reset reloads the circuit; the
+mismatch draws stay the same, since no sample moved by more than these amounts.
+
+| figure | largest move of any sample, at any corner |
+|---|---|
+| loop_src_sweep pm (0.25, 0.5, 1.5 mA) | 0.019° |
+| loop_snk_sweep pm | 0.043° (worst sample 56.335° → 56.353° at ss_cold) |
+| loop sweeps' crossover frequencies | 0.5 % |
+| loop_src, loop_snk pm | 0.009° |
+| ldo_dc vout_err_mv | 0.012 mV |
+
+The sink_enable_net fault, on a patched copy with the new guess, still reads +901 to +981 mV in all 60
+ldo_dc samples at the three corners (build/sim/g_* of the copy), so the row it names stays measured and
+missed.
+
+The psrr tone now starts at 1.04 µs, after two 0.48 µs averages (within 0.12 mV, the same 0.25 mV/µs),
+so a psrr run simulates 4.04 µs instead of 5.44 µs. psrr_centre sets its own tone start, 1.84 µs (4.84 µs),
+because at the centre VIN VOUT settles through Rout and the decap alone, and at ff_hot it was still moving
+0.4 mV between the two averages before 1.04 µs (note 89). Shorter Thevenin plateaus were tried and
+dropped, since the centre VIN that they gave at tt stopped the psrr run on a clock edge with the time step
+too small (note 90). The test comparator's bisection takes 9 steps instead of 11 (0.16 mV instead of
+0.04 mV against σ of 0.9 to 4.6 mV), and the model bench's transistor run lasts 1.5 µs instead of 2.5 µs,
+its ripple read over the same last four periods. The model bench's transistor efficiency now waits for
+the input power to settle, as the eff bench does (note 91). The figures that moved are given in the table
+below, from the clean-clone runs of cff3f7c and 5ccf5a4.
+
+| figure | cff3f7c (tt / ss_cold / ff_hot) | 5ccf5a4 |
+|---|---|---|
+| psrr.psrr_db | 15.641 / 26.636 / 32.577 | 15.641 / 26.636 / 32.576 |
+| psrr_centre.psrr_db | 15.287 / 16.197 / 16.58 | 15.287 / 16.197 / 16.58 |
+| cmp_offset.offset_mv σ | 2.048 / 1.202 / 4.265 | 2.034 / 1.202 / 4.261 |
+| cmp_offset.offset_hi_mv σ | 1.934 / 0.949 / 4.623 | 1.943 / 0.940 / 4.630 |
+| model.ripple_err_pct | 0.05 / 10.77 / 12.87 | 0.11 / 10.35 / 12.87 |
+| model.tran_eff_pct (1.2 V, printed) | 64.76 | 65.33 |
+
+The clean-clone `.ci/run` of 5ccf5a4, restricted to cores 0 and 1 with nothing else running on the machine
+(empty HOME, CI=true, the locked limits beside the clone), took 3617 s (60.3 min) and 116.3 CPU-minutes:
+spec 3302 s, faults 252 s. Both configurations ended SIGNOFF PASS with 30 of 30 rows and 3 of 3 faults,
+and none of its 192 loop and ldo_dc runs stepped. Its per-bench sums are the last column of the table in
+section 5. The benches that this pass left alone (testmode, load, step, iq, eff, startup_run, startup,
+modes, noload, flow) also fell, from 77.8 to 65.0 CPU-minutes. The first 20 minutes of cff3f7c's run had
+shared the machine with another check, so part of the difference is the machine's. The benches that it changed fell from 75.0 to 44.7 CPU-minutes, or
+from 62.7 at the same machine speed. With the unchanged benches at cff3f7c's speed the run would have
+taken about 67 minutes.
+A clean clone of the same commit on eight cores, run after it with the machine otherwise idle, took 1083 s
+(18.1 min) and 121.6 CPU-minutes (spec 862 s, faults 161 s), both configurations SIGNOFF PASS.

@@ -360,7 +360,8 @@ gives 54 Ω.
 
 The model bench gave the figures in the table below (1 mA, VIN of the corner for the ripple, 1.2 V for the
 efficiency). The transistor ripple is cr_top's peak-to-peak over the last four switching periods of a 2.5 µs
-run, less the drift that the period averages show.
+run, less the drift that the period averages show. From commit 5ccf5a4 the run lasts 1.5 µs, which moves the
+transistor ripple by at most 0.5 % (doc/runs.md section 5.3).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
