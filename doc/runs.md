@@ -99,8 +99,10 @@ CI must finish within 120 minutes on a machine with two cores, and aims at 75. T
 `.ci/run` (empty HOME, the locked limits beside the clone) measure it. The first is of commit ccb9896, the
 signed-off regulator before this work, on 8 cores while development runs shared the machine. The second is
 of commit b918b81, restricted to two cores with `taskset -c 0,1`. The third is of commit dce9e64 on 8 cores.
-dce9e64 differs from b918b81 only in the row that the sink_enable_net fault names and in the documents. The
-totals are the ones that .ci/run prints, and they are given in the table below.
+dce9e64 differs from b918b81 only in the row that the sink_enable_net fault names and in the documents. Later
+clean-clone runs measure the second pass (cff3f7c, two cores) and the third (5ccf5a4, two cores and then
+eight, section 5.3), and CI's own run of the landing abed7ee gave its wall time. The totals are the ones
+that .ci/run prints, and they are given in the table below.
 
 | run | commit | cores | wall time | CPU time | verdict |
 |---|---|---|---|---|---|
