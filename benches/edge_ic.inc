@@ -5,19 +5,18 @@
 * its corner once settled (ss_cold extrapolated by 0.01 mV from its slower tail). The sink
 * carries 0.16, 0.11 and 0.03 mA at ss_cold, tt and ff_hot, just past the dead zone's edge.
 *
-* The supply is the same at every corner, and ngspice knows no temper in a .param, so the
-* corner is told apart by the process. The kit's MOS corner sections set the oxide factor
-* sg13g2_lv_nmos_toxo to 1.04 (ss), 1.00 (tt) and 0.96 (ff), and each process runs at one
-* temperature only (ss_cold -20 C, ff_hot 85 C). Another temperature or supply starts away
-* from its settled state, and the post script refuses a plateau before the step that moves.
+* The supply is the same at every corner, so the corner is told apart by the process
+* (benches/process.inc). Another temperature or supply starts away from its settled state,
+* and the post script refuses a plateau before the step that moves.
 *
 * The cells start parked with each flying capacitor across VOUT, as the counter's reset
 * leaves them. The compensation node needs no .ic because R_z holds it at VSS in the
 * operating point, as in the settled loop.
 
-*---- Levels: ss, tt, ff in turn ------------------------------------------------
-.param eg_vout = {sg13g2_lv_nmos_toxo > 1.02 ? 0.55042 : (sg13g2_lv_nmos_toxo < 0.98 ? 0.55121 : 0.55074)}  ; VOUT, FB
-.param eg_ea   = {sg13g2_lv_nmos_toxo > 1.02 ? 0.45146 : (sg13g2_lv_nmos_toxo < 0.98 ? 0.40266 : 0.41679)}  ; OTA output
+*---- Levels: ss, ff, tt in turn ------------------------------------------------
+.include benches/process.inc
+.param eg_vout = {proc_ss ? 0.55042 : (proc_ff ? 0.55121 : 0.55074)}  ; VOUT, FB
+.param eg_ea   = {proc_ss ? 0.45146 : (proc_ff ? 0.40266 : 0.41679)}  ; OTA output
 
 *---- Initial state -------------------------------------------------------------
 .ic v(vout)={eg_vout} v(fb)={eg_vout} v(xtop.xldo.ea)={eg_ea}

@@ -3,13 +3,11 @@
 *-------------------------------------------------------------------------------
 * VOUT and EA as 1 mA settles them, by process and supply: the psrr bench's own corners
 * after 4.4 us, and ss and ff at 1.2 V (the efficiency row, and near the dead-zone centre)
-* after 7 us of the eff bench. The process is read from the kit's oxide factor (0.96 ff,
-* 1.00 tt, 1.04 ss), since no corner name reaches a deck. The cells start parked, each
-* flying capacitor across VOUT.
-.param ic_ff   = {sg13g2_lv_nmos_toxo < 0.98 ? 1 : 0}
-.param ic_ss   = {sg13g2_lv_nmos_toxo > 1.02 ? 1 : 0}
-.param ic_vout = {ic_ss ? (vdd < 1.14 ? 0.5482 : 0.5502) : (ic_ff ? (vdd > 1.26 ? 0.5510 : 0.5493) : 0.5491)}
-.param ic_ea   = {ic_ss ? (vdd < 1.14 ? 0.6155 : 0.4571) : (ic_ff ? (vdd > 1.26 ? 0.3801 : 0.5389) : 0.5129)}
+* after 7 us of the eff bench. The process comes from benches/process.inc. The cells start
+* parked, each flying capacitor across VOUT.
+.include benches/process.inc
+.param ic_vout = {proc_ss ? (vdd < 1.14 ? 0.5482 : 0.5502) : (proc_ff ? (vdd > 1.26 ? 0.5510 : 0.5493) : 0.5491)}
+.param ic_ea   = {proc_ss ? (vdd < 1.14 ? 0.6155 : 0.4571) : (proc_ff ? (vdd > 1.26 ? 0.3801 : 0.5389) : 0.5129)}
 
 .ic v(xtop.xconv.xs0.top)={ic_vout} v(xtop.xconv.xs0.bot)=0
 .ic v(xtop.xconv.xs1.top)={ic_vout} v(xtop.xconv.xs1.bot)=0

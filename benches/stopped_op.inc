@@ -20,22 +20,21 @@
 * the source carries, and op_snk, the current the sink takes (A), and a sweep sets them
 * again with alterparam and reset. EA = a + b * I, from the nominal loop_src_sweep and
 * loop_snk_sweep points at 0.25 and 1.5 mA at each corner's supply (within 7 mV at 1 mA).
-.param op_ss = {sg13g2_lv_nmos_toxo > 1.02 ? 1 : 0}
-.param op_ff = {sg13g2_lv_nmos_toxo < 0.98 ? 1 : 0}
+.include benches/process.inc
 .param op_ea = {op_snk > 0
-+   ? (op_ss ? 0.4535 - 56.9 * op_snk : (op_ff ? 0.4044 - 35.1 * op_snk : 0.4200 - 41.5 * op_snk))
-+   : (op_ss ? 0.5206 + 75.4 * op_src : (op_ff ? 0.5263 + 63.9 * op_src : 0.5072 + 67.2 * op_src))}
++   ? (proc_ss ? 0.4535 - 56.9 * op_snk : (proc_ff ? 0.4044 - 35.1 * op_snk : 0.4200 - 41.5 * op_snk))
++   : (proc_ss ? 0.5206 + 75.4 * op_src : (proc_ff ? 0.5263 + 63.9 * op_src : 0.5072 + 67.2 * op_src))}
 .nodeset v(xtop.xldo.ea)={op_ea}
 
 *---- Output, bias and LDO --------------------------------------------------------
 .nodeset v(vout)=0.551 v(fb)=0.551
 * Bias and OTA levels by process (ss, ff, tt) at the corner's supply: the ss_cold values
 * alone left every tt and ff_hot ldo_dc run to gmin stepping (VBP 0.16-0.33 V off).
-.nodeset v(xtop.vbp)={vdd - (op_ss ? 0.475 : (op_ff ? 0.385 : 0.435))} v(xtop.xbias.x)=0
-.nodeset v(xtop.xbias.vbn)={op_ss ? 0.328 : (op_ff ? 0.235 : 0.284)}
-+        v(xtop.xbias.ns)={op_ss ? 0.047 : (op_ff ? 0.090 : 0.068)}
-.nodeset v(xtop.xldo.xota_nm)={op_ss ? 0.475 : (op_ff ? 0.485 : 0.469)} v(xtop.xldo.xota_z)=0
-+        v(xtop.xldo.xota_tail)={op_ss ? 0.987 : (op_ff ? 0.919 : 0.958)}
+.nodeset v(xtop.vbp)={vdd - (proc_ss ? 0.475 : (proc_ff ? 0.385 : 0.435))} v(xtop.xbias.x)=0
+.nodeset v(xtop.xbias.vbn)={proc_ss ? 0.328 : (proc_ff ? 0.235 : 0.284)}
++        v(xtop.xbias.ns)={proc_ss ? 0.047 : (proc_ff ? 0.090 : 0.068)}
+.nodeset v(xtop.xldo.xota_nm)={proc_ss ? 0.475 : (proc_ff ? 0.485 : 0.469)} v(xtop.xldo.xota_z)=0
++        v(xtop.xldo.xota_tail)={proc_ss ? 0.987 : (proc_ff ? 0.919 : 0.958)}
 
 *---- Drivers parked --------------------------------------------------------------
 .nodeset v(xtop.xconv.q0)=0 v(xtop.xconv.q90)=0 v(xtop.xconv.q180)=0 v(xtop.xconv.q270)=0
@@ -63,9 +62,9 @@
 *---- Johnson counter parked --------------------------------------------------------
 * CONV_EN low with CLK low: the enable latch holds 0, so enlb resets both flip-flops
 * (f0q = f1q = 0) and gates the clock off (gck low, gckb high); each input gate passes the
-* other flip-flop's output to a0 / a1. Left out, these bistable nodes sent 11 of the 60
-* ss_cold loop runs of cff3f7c's clean-clone run to gmin and source stepping (note 86).
-* The stacked PMOS nodes float just under VIN.
+* other flip-flop's output to a0 / a1. Left out, these bistable nodes made Newton fail from
+* the guess and go to source stepping in loop runs at ss_cold (note 86). The stacked PMOS
+* nodes float just under VIN.
 .nodeset v(xtop.xconv.xj.ckn)={vdd} v(xtop.xconv.xj.len)=0 v(xtop.xconv.xj.enl)=0 v(xtop.xconv.xj.enlb)={vdd}
 .nodeset v(xtop.xconv.xj.gck)=0 v(xtop.xconv.xj.gckb)={vdd} v(xtop.xconv.xj.gn)=0.04
 .nodeset v(xtop.xconv.xj.a0)={vdd} v(xtop.xconv.xj.ab0)={vdd} v(xtop.xconv.xj.b0)=0 v(xtop.xconv.xj.c0)={vdd}
@@ -79,8 +78,8 @@
 *---- Test comparators in reset -----------------------------------------------------
 .nodeset v(xtop.xtcmp.ck1)={vdd} v(xtop.xtcmp.ck2)=0 v(xtop.xtcmp.ckb)={vdd}
 .nodeset v(xtop.xtcmp.gla)=0.525 v(xtop.xtcmp.gfa)=0.551 v(xtop.xtcmp.gfb)=0.551 v(xtop.xtcmp.ghb)=0.575
-.nodeset v(xtop.xtcmp.ta)={op_ss ? 0.527 : (op_ff ? 0.565 : 0.548)}
-+        v(xtop.xtcmp.tb)={op_ss ? 0.550 : (op_ff ? 0.580 : 0.566)}
+.nodeset v(xtop.xtcmp.ta)={proc_ss ? 0.527 : (proc_ff ? 0.565 : 0.548)}
++        v(xtop.xtcmp.tb)={proc_ss ? 0.550 : (proc_ff ? 0.580 : 0.566)}
 .nodeset v(xtop.xtcmp.da1)=0 v(xtop.xtcmp.da2)=0 v(xtop.xtcmp.db1)=0 v(xtop.xtcmp.db2)=0
 .nodeset v(xtop.xtcmp.oa1)=0 v(xtop.xtcmp.oa2)=0 v(xtop.xtcmp.ob1)=0 v(xtop.xtcmp.ob2)=0
 .nodeset v(xtop.xtcmp.sa)={vdd} v(xtop.xtcmp.ra)={vdd} v(xtop.xtcmp.sb)={vdd} v(xtop.xtcmp.rb)={vdd}
