@@ -113,6 +113,7 @@ that .ci/run prints, and they are given in the table below.
 | CI's own run of the landing | abed7ee | not printed | 1340 s (22.3 min) | not printed | passed (CI's record gives its wall time only) |
 | two cores, third pass | 5ccf5a4 | 2 | 3617 s (60.3 min) | 116.3 min | both configurations SIGNOFF PASS (30 of 30 rows, 3 of 3 faults) |
 | eight cores, third pass | 5ccf5a4 | 8 | 1083 s (18.1 min) | 121.6 min | both configurations SIGNOFF PASS (30 of 30 rows, 3 of 3 faults) |
+| two cores, last code commit | 9839895 | 2 | 3578 s (59.6 min) | 115.4 min | both configurations SIGNOFF PASS (30 of 30 rows, 3 of 3 faults) |
 
 In the two-core run of b918b81 the spec check took 5326 s and the faults 409 s; in the eight-core run 1910 s
 and 480 s; in the two-core run of cff3f7c 4596 s and 263 s. The last of these ran on this machine's cores 0
@@ -381,3 +382,8 @@ from 62.7 at the same machine speed. With the unchanged benches at cff3f7c's spe
 taken about 67 minutes.
 A clean clone of the same commit on eight cores, run after it with the machine otherwise idle, took 1083 s
 (18.1 min) and 121.6 CPU-minutes (spec 862 s, faults 161 s), both configurations SIGNOFF PASS.
+
+The last code commit, 9839895, only moves the process key of run_ic.inc, edge_ic.inc and stopped_op.inc
+into benches/process.inc. Its clean-clone run on cores 0 and 1, set up as above, took 3578 s (59.6 min)
+and 115.4 CPU-minutes (spec 3286 s, faults 230 s). Both configurations ended SIGNOFF PASS, with the same
+row figures as 5ccf5a4's run, and none of its loop or ldo_dc runs stepped.
