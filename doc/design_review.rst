@@ -153,8 +153,10 @@ The second table holds the findings on the first transistor cut, with the smalle
      - C_node from 5.4 to 9.0 nF (decap 8.4 nF at tt). Cost: 0.32 mm² more gate area, decap leakage
        2.5 µA at tt and 11.1 µA at ff_hot (from 1.4 and 6.4 µA); no change to overlap or to the
        inverters' current.
-     - psrr_centre finds the centre at each corner from the converter's own VOC and Rout (VIN 1.2016 /
-       1.2001 / 1.2116 V) and gives 15.3 / 16.2 / 16.6 dB; project row psrr_centre at every corner.
+     - psrr_centre estimates the centre at each corner from the converter's Thevenin source at the
+       corner's supply (VIN 1.2016 / 1.2001 / 1.2116 V) and gives 15.3 / 16.2 / 16.6 dB; project row
+       psrr_centre at every corner. At ss_cold the estimate lies above the dead zone, where the sink
+       still conducts.
    * - S2
      - The sink's copy device (0.15 × 0.13 µm, σ(VT) ≈ 28 mV) sets the loop gain and the GN pole: 33.3°
        in the worst of 30 samples at ss_cold.
@@ -238,8 +240,8 @@ list of the changes only. The third table holds that review's findings. The case
 sound are the both-off excursions at the planned counts (0.40 to 0.63 V at every corner), the leak
 thresholds of OFF_SRC and OFF (about 0.07 and 0.09 mA), a good part's word and the dead-sink and stuck-at
 words at every corner, the strobe and latch timing against a 4.5 ns decision, TEST_EN falling at every
-point of the sequence, reset in a test and a second test, the quiescent sum (62 to 66 µA), the passive
-rejection at the dead-zone centre (15.4 / 15.8 / 16.6 dB), start-up into 9 nF and the sink's reach
+point of the sequence, reset in a test and a second test, the quiescent sum (62 to 66 µA), the
+rejection near the dead zone (15.4 / 15.8 / 16.6 dB), start-up into 9 nF and the sink's reach
 against the largest surplus.
 
 .. list-table::

@@ -566,8 +566,8 @@ def thevenin(d, window=10 * PERIOD, drift=0.2e-3):
 
 
 def centre_vin(vdd, voc, rout, iload=1e-3):
-    """The input at which the converter alone gives 0.55 V at iload: its open-circuit level
-    moves as VIN/2."""
+    """The input estimated to make the converter alone give 0.55 V at iload: its open-circuit
+    level moves as VIN/2 while Rout keeps its value at vdd."""
     return vdd + 2 * (VREF + iload * rout - voc)
 
 

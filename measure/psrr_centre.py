@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # -----------------------------------------------------------------------------
-# psrr_centre.py    Rejection where the converter alone centres VOUT
+# psrr_centre.py    Rejection at the VIN estimated to centre VOUT in the dead zone
 # -----------------------------------------------------------------------------
 import sys
 

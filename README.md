@@ -42,7 +42,7 @@ LDO core is its extracted layout and every other block its schematic. Corners ar
 | Ripple at 1 mA (load.ripple_mv) | ≤ 30 mV | 3.3 | 2.5 | 3.8 |
 | Undershoot, 0.5 → 1.5 mA in 1 ns (load.undershoot_mv) | ≤ 60 mV | 12.7 | 7.2 | 4.7 |
 | Rejection, 20 mV at 1 MHz, 1 mA (psrr.psrr_db) | ≥ 12 dB | 15.6 | 26.6 | 32.6 |
-| — at the VIN that centres VOUT in the dead zone (psrr_centre.psrr_db, project row) | ≥ 12 dB | 15.3 | 16.2 | 16.6 |
+| — near the dead zone (psrr_centre.psrr_db, project row) | ≥ 12 dB | 15.3 | 16.2 | 16.6 |
 | Efficiency at 1 mA, VIN 1.2 V (eff.eff_pct) | ≥ 45 % (stretch 60 % at tt) | 65.3 | 66.3 | 58.1 |
 | Input current, no load, converter stopped, on cr_ip (iq.iin_ua) | ≤ 80 µA at tt | 61.1 | | |
 | Test-comparator offset σ, 30 samples, LO / HI (cmp_offset, schematic) | ≤ 6 mV | 2.03 / 1.94 | 1.20 / 0.94 | 4.26 / 4.63 |
@@ -54,6 +54,10 @@ LDO core is its extracted layout and every other block its schematic. Corners ar
 | — output at 1 mA after the test ends (testmode.vout_normal_err_mv, project row) | ±25 mV | +2.7 | +3.1 | +8.1 |
 | Sequencer bench failures, unknown outputs after reset (seq_bench) | 0, 0 | 0, 0 | | |
 | Sequencer layout: setup / hold slack (ns), violations (flow) | ≥ 0, ≥ 0, 0 | 9.46 / 0.103, 0 | | |
+
+The row near the dead zone runs at VIN 1.2016 / 1.2001 / 1.2116 V, estimated from the converter's Thevenin
+source at the corner's supply. At ss_cold the sink still conducts at this VIN, so this figure is not the
+dead-zone rejection, which is not measured there.
 
 The other project rows (the sink-edge undershoot, start-up with the converter running, no-load quiet output,
 the test-mode states on cr_top and the output after the test ends) are met at every corner too

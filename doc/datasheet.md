@@ -93,7 +93,7 @@ VOUT with 200 pF and a current sink with 1 ns edges.
 | dead-zone crossing after the step (load.t_cross_ns) | 0.5 → 1.5 mA | 225 ns | 19 ns | none needed | |
 | current both pass devices carry at once (load.overlap_ua) | whole load run | 1.8 µA | 0.9 µA | 2.8 µA | |
 | rejection (psrr.psrr_db) | 20 mV at 1 MHz on VIN, 1 mA | 15.6 dB | 26.6 dB | 32.6 dB | ≥ 12 dB |
-| rejection at the dead-zone centre (psrr_centre.psrr_db, project) | VIN 1.2016 / 1.2001 / 1.2116 V | 15.3 dB | 16.2 dB | 16.6 dB | ≥ 12 dB |
+| rejection near the dead zone (psrr_centre.psrr_db, project) | VIN 1.2016 / 1.2001 / 1.2116 V, estimated from the converter's Thevenin source at the corner's supply. At ss_cold the sink still conducts at this VIN, so this figure is not the dead-zone rejection, which is not measured there. | 15.3 dB | 16.2 dB | 16.6 dB | ≥ 12 dB |
 | efficiency (eff.eff_pct) | 1 mA, VIN 1.2 V | 65.3 % | 66.3 % | 58.1 % | ≥ 45 % (stretch 60 % at tt) |
 | start-up (startup.t_settle_us) | VIN ramp 1 µs and 50 µs, 0.5 mA, converter stopped | 0.36 µs | 0.00 µs | 0.46 µs | ≤ 20 µs |
 | start-up, converter running (startup_run.t_settle_us, project) | 1 µs ramp | 0.11 µs | 0.00 µs | 0.16 µs | ≤ 20 µs |
