@@ -65,8 +65,8 @@ the test-mode states on cr_top and the output after the test ends) are met at ev
 and 3 of 3 faults. On two cores (`taskset -c 0,1`, nothing else on those cores) it took 3617 s (60 minutes)
 and 116 CPU-minutes, within the 75 minutes that CI aims at. The two-core runs before it took 4945 s and 160
 CPU-minutes (cff3f7c) and 5785 s and 185 CPU-minutes (b918b81). The last code commit, 9839895, took 3578 s
-and 115 CPU-minutes on two cores. On two cores of a slower machine the same decks took 121 minutes, over
-CI's 120-minute stop (doc/runs.md section 5; signoff/pending, ci_cost). On eight cores a clean clone of
+and 115 CPU-minutes on two cores. On two cores of a slower machine the same decks took 119 and 121 minutes,
+at CI's 120-minute stop (doc/runs.md section 5; signoff/pending, ci_cost). On eight cores a clean clone of
 5ccf5a4 took 1083 s (18 minutes) and 122 CPU-minutes (doc/runs.md section 5). The drawn core alone
 (`signoff run signoff/cr_ldo_core.toml`) ends SIGNOFF PASS.
 

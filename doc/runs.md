@@ -115,6 +115,7 @@ that .ci/run prints, and they are given in the table below.
 | eight cores, third pass | 5ccf5a4 | 8 | 1083 s (18.1 min) | 121.6 min | both configurations SIGNOFF PASS (30 of 30 rows, 3 of 3 faults) |
 | two cores, last code commit | 9839895 | 2 | 3578 s (59.6 min) | 115.4 min | both configurations SIGNOFF PASS (30 of 30 rows, 3 of 3 faults) |
 | two cores, another machine | afafce9 | 2 | 7255 s (120.9 min) | 233.6 min | both configurations SIGNOFF PASS (30 of 30 rows, 3 of 3 faults) |
+| two cores, the same machine | d486a70 | 2 | 7112 s (118.5 min) | 228.6 min | both configurations SIGNOFF PASS (30 of 30 rows, 3 of 3 faults) |
 
 afafce9 changes only documents and comments after 9839895: its decks are the same, and its row figures
 equal the 9839895 run's (psrr_centre 15.287 / 16.197 / 16.58 dB). It ran in the same way (cores 0 and 1,
@@ -122,8 +123,10 @@ nothing else on the machine, empty HOME, the locked limits beside the clone) on 
 spec check took 6619 s and the faults 514 s. Summed from the run folders' file times, its benches took
 220 thread-minutes against 110 in the 5ccf5a4 run, each 1.6 to 2.6 times as long (psrr_centre 31.1,
 testmode 27.3, load 19.6, psrr 17.1 and modes 14.1 minutes). With the same decks, the difference is that
-machine's speed per thread; 9839895 was not rerun on it to show this directly. On that machine two cores
-are 55 s over CI's 120-minute stop (signoff/pending, ci_cost).
+machine's speed per thread; 9839895 was not rerun on it to show this directly. d486a70 changes only
+records after afafce9; on the same machine its spec check took 6487 s and the faults 487 s. On that machine
+two cores take about CI's 120-minute stop, 55 s over it in the first run and 88 s under it in the second
+(signoff/pending, ci_cost).
 
 In the two-core run of b918b81 the spec check took 5326 s and the faults 409 s; in the eight-core run 1910 s
 and 480 s; in the two-core run of cff3f7c 4596 s and 263 s. The last of these ran on this machine's cores 0
